@@ -1,0 +1,87 @@
+* trim: offset search on the whole channel, residual and untrimmed output offset
+* ----------------------------------------------------------------------------
+* Sequence (ap_ctrl_cosim, sequence 0): power-up, trim from tick 20, one window
+* at the chosen code with zero input from tick 5700, then a window whose input
+* ramps the outputs slowly through zero while sample strobes read the sign.
+.include $ROOT/cells/ap_core.spice
+.include $ROOT/cells/ap_channel.spice
+.include $ROOT/benches/ap_ctrl_boundary.spice
+
+* ---- supplies and reference
+vdda vdda 0 {vdd}
+vddd vddd 0 {vdd_d}
+vssa vssa 0 0
+vref_supply ref_supply 0 {vdd}
+iref ref_supply iref {iref}
+
+* ---- input: 10 kohm sources, +-1 mV differential only in the ramp window
+bcm  cm_src  0 v = {vicm}
+binp inp_src 0 v = {vicm} + 0.5m * (v(ramp_up) - v(ramp_down)) / {vdd_d}
+binn inn_src 0 v = {vicm} - 0.5m * (v(ramp_up) - v(ramp_down)) / {vdd_d}
+rcm  cm_src  vcmi 10k
+rinp inp_src inp  10k
+rinn inn_src inn  10k
+
+* ---- gain code 8 from the MCU's pins
+xtie_hi gain_hi vddd vssa sg13g2_tiehi
+xtie_lo gain_lo vddd vssa sg13g2_tielo
+
+* ---- channel and logic
+xchannel inp inn vcmi outp outn iref basis cal zero strobe
++ gain_lo gain_lo gain_lo gain_hi
++ code0 code1 code2 code3 code4 code5 code6 code7 cmp vdda vddd vssa ap_channel
+xlogic cmp zero cal strobe basis code7 code6 code5 code4 code3 code2 code1 code0
++ done trim_error busy mark ramp_up ramp_down sign vddd vssa ap_ctrl_boundary
+.model ap_ctrl_image d_cosim simulation="ivlng" sim_args=["$ROOT/build/rtl/ap_ctrl_trim.vvp"]
+
+.control
+set num_threads=1
+save v(outp) v(outn) v(strobe) v(mark) v(cmp) v(ramp_up) v(trim_error)
++ v(code0) v(code1) v(code2) v(code3) v(code4) v(code5) v(code6) v(code7)
+tran 1m 6.56
+let vdiff = v(outp) - v(outn)
+let half = {vdd_d} / 2
+
+* untrimmed: end of the first search window, at code 128
+meas tran t_first when v(strobe)=half rise=1
+let t_before = t_first - 2u
+meas tran v_untrimmed find vdiff at=$&t_before
+
+* residual: the window at the chosen code, read in hold
+meas tran t_read when v(mark)=half rise=1
+meas tran v_residual find vdiff at=$&t_read
+
+* chosen code and error flag at the read
+let code_value = 0
+let weight = 1
+foreach bit 0 1 2 3 4 5 6 7
+  meas tran level find v(code$bit) at=$&t_read
+  if level > half
+    let code_value = code_value + weight
+  end
+  let weight = weight * 2
+end
+meas tran error_level find v(trim_error) at=$&t_read
+
+* comparator offset: first rising decision on the upward ramp, midway between
+* the strobe that flipped and the one before it
+meas tran t_up when v(ramp_up)=half rise=1
+meas tran t_flip when v(cmp)=half rise=1 from=$&t_up
+let t_prev = t_flip - 2m
+meas tran v_flip find vdiff at=$&t_flip
+meas tran v_prev find vdiff at=$&t_prev
+let v_comparator = (v_flip + v_prev) / 2
+
+let untrimmed_mv = 1000 * abs(v_untrimmed)
+let comparator_mv = 1000 * v_comparator
+let residual_mv = 1000 * (abs(v_residual) + abs(v_comparator))
+let window_mv = 1000 * v_residual
+let error_flag = error_level > half
+echo "trim.untrimmed_mv = $&untrimmed_mv"
+echo "trim.window_mv = $&window_mv"
+echo "trim.comparator_mv = $&comparator_mv"
+echo "trim.residual_mv = $&residual_mv"
+echo "trim.code = $&code_value"
+echo "trim.error = $&error_flag"
+.endc
+.end

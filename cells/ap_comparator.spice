@@ -1,0 +1,2 @@
+.subckt ap_comparator a
+.ends

@@ -1,0 +1,2 @@
+.subckt ap_reset a
+.ends

@@ -1,0 +1,2 @@
+.subckt ap_switch a
+.ends

@@ -1,0 +1,127 @@
+// ----------------------------------------------------------------------------
+// ap_ctrl_cosim.sv  ap_ctrl with MCU sequence for ngspice co-simulation
+// ----------------------------------------------------------------------------
+`timescale 1us / 1ns
+`default_nettype none
+
+// One input vector and one output vector, because the co-simulation bridge
+// maps a port list by position. The tick and the MCU's requests are made here
+// rather than in the deck: an analog clock edge costs about thirty timepoints.
+module ap_ctrl_cosim #(
+    parameter int SEQUENCE = 0
+) (
+    input  wire  [0:0]  din,
+    output logic [18:0] dout
+);
+
+    // sequence 0: trim, a window at the chosen code, a comparator ramp
+    // sequence 1: trim, then 8 windows at input phases 45 degrees apart
+    localparam int RESET_TICKS  = 5;
+    localparam int TRIM_TICK    = 20;
+    localparam int FIRST_WINDOW = 5700;
+    localparam int WINDOW_SPAN  = 425;
+    localparam int RAMP_WINDOW  = 6150;
+    localparam int LEAD_TICKS   = 3;
+    localparam int READ_TICK    = 412;
+    localparam int RAMP_TURN    = 100;
+
+    logic        clk;
+    logic        rst_n;
+    logic        start;
+    logic        trim;
+    logic        sample;
+    logic        basis;
+    logic        mark;
+    logic        ramp_up;
+    logic        ramp_down;
+    int          tick;
+
+    logic        zero, cal, strobe, busy, done, sign, trim_error;
+    logic [7:0]  code;
+
+    always #500 clk = ~clk;
+
+    ap_ctrl dut (
+        .clk        (clk),
+        .rst_n      (rst_n),
+        .start      (start),
+        .trim       (trim),
+        .sample     (sample),
+        .cmp        (din[0]),
+        .zero       (zero),
+        .cal        (cal),
+        .strobe     (strobe),
+        .code       (code),
+        .busy       (busy),
+        .done       (done),
+        .sign       (sign),
+        .trim_error (trim_error)
+    );
+
+    // window number and tick within its integration
+    int window_index;
+    int window_tick;
+    always_comb begin
+        window_index = -1;
+        window_tick  = -1;
+        if (SEQUENCE == 1 && tick >= FIRST_WINDOW) begin
+            window_index = (tick - FIRST_WINDOW) / WINDOW_SPAN;
+            window_tick  = (tick - FIRST_WINDOW) % WINDOW_SPAN - LEAD_TICKS;
+            if (window_index > 7) window_index = -1;
+        end
+        if (SEQUENCE == 0 && tick >= RAMP_WINDOW) begin
+            window_index = 0;
+            window_tick  = tick - RAMP_WINDOW - LEAD_TICKS;
+        end
+    end
+
+    // MCU requests
+    initial begin
+        clk       = 1'b0;
+        tick      = 0;
+        rst_n     = 1'b0;
+        start     = 1'b0;
+        trim      = 1'b0;
+        sample    = 1'b0;
+        basis     = 1'b1;
+        mark      = 1'b0;
+        ramp_up   = 1'b0;
+        ramp_down = 1'b0;
+    end
+
+    always @(posedge clk) begin
+        tick   <= tick + 1;
+        rst_n  <= tick >= RESET_TICKS;
+        trim   <= tick == TRIM_TICK;
+        start  <= 1'b0;
+        sample <= 1'b0;
+        mark   <= 1'b0;
+
+        if (SEQUENCE == 1) begin
+            if (window_index >= 0 && window_tick == -LEAD_TICKS)
+                start <= 1'b1;
+            if (window_index >= 0 && window_tick >= 0 && window_tick < 400)
+                basis <= (window_tick % 200) < 100;
+            if (window_index >= 0 && window_tick == READ_TICK)
+                mark <= 1'b1;
+        end else begin
+            if (tick == FIRST_WINDOW || tick == RAMP_WINDOW)
+                start <= 1'b1;
+            if (tick == FIRST_WINDOW + READ_TICK + LEAD_TICKS)
+                mark <= 1'b1;
+            if (window_index == 0 && window_tick >= 0 && window_tick < 400) begin
+                ramp_down <= window_tick < RAMP_TURN;
+                ramp_up   <= window_tick >= RAMP_TURN;
+                sample    <= window_tick >= RAMP_TURN && window_tick[0] == 1'b0;
+            end else begin
+                ramp_down <= 1'b0;
+                ramp_up   <= 1'b0;
+            end
+        end
+    end
+
+    assign dout = {zero, cal, strobe, basis, code, done, trim_error, busy, mark, ramp_up, ramp_down, sign};
+
+endmodule
+
+`default_nettype wire

@@ -1,0 +1,119 @@
+# ----------------------------------------------------------------------------
+# test_post.py  tests of the bench post-processing
+# ----------------------------------------------------------------------------
+import math
+import subprocess
+import sys
+from pathlib import Path
+
+import pytest
+
+from post.cosine_fit import cosine_error
+from post.figures import FigureError, read_figures
+from post.gain_pick import best_code
+
+ROOT = Path(__file__).resolve().parents[1]
+CASES = ROOT / "tests" / "cases"
+
+
+def run(module, log):
+    return subprocess.run([sys.executable, "-m", module, str(log)], cwd=ROOT,
+                          capture_output=True, text=True)
+
+
+# cosine fit
+def test_pure_cosine_has_no_error():
+    amplitude, error = cosine_error([300 * math.cos(math.radians(45 * k)) for k in range(8)])
+    assert amplitude == pytest.approx(300, rel=1e-9)
+    assert error == pytest.approx(0, abs=1e-9)
+
+
+def test_offset_shows_as_share_of_amplitude():
+    amplitude, error = cosine_error([300 * math.cos(math.radians(45 * k)) + 6 for k in range(8)])
+    assert amplitude == pytest.approx(300, rel=1e-9)
+    assert error == pytest.approx(2.0, rel=1e-6)
+
+
+def test_sign_of_amplitude_is_kept():
+    amplitude, _ = cosine_error([-200 * math.cos(math.radians(45 * k)) for k in range(8)])
+    assert amplitude == pytest.approx(-200, rel=1e-9)
+
+
+def test_phase_lag_is_an_error():
+    lag = math.radians(10)
+    amplitude, error = cosine_error([math.cos(math.radians(45 * k) - lag) for k in range(8)])
+    assert amplitude == pytest.approx(math.cos(lag), rel=1e-9)
+    assert error == pytest.approx(100 * math.sin(lag) / math.cos(lag), rel=1e-6)
+
+
+def test_worst_window_is_found_in_either_place():
+    clean = [300 * math.cos(math.radians(45 * k)) for k in range(8)]
+    first = list(clean)
+    first[2] += 9
+    first[6] += 3
+    last = list(clean)
+    last[2] += 3
+    last[6] += 9
+    assert cosine_error(first)[1] == pytest.approx(3.0, rel=1e-9)
+    assert cosine_error(last)[1] == pytest.approx(3.0, rel=1e-9)
+
+
+def test_zero_amplitude_fails():
+    with pytest.raises(FigureError):
+        cosine_error([0.0] * 8)
+
+
+def test_cosine_fit_reads_a_log():
+    result = run("post.cosine_fit", CASES / "function_good.log")
+    assert result.returncode == 0, result.stderr
+    assert "function.cosine_error_pct = 1.0000" in result.stdout
+
+
+def test_cosine_fit_fails_on_missing_window():
+    result = run("post.cosine_fit", CASES / "function_missing.log")
+    assert result.returncode != 0
+
+
+def test_cosine_fit_fails_on_garbled_line():
+    result = run("post.cosine_fit", CASES / "function_garbled.log")
+    assert result.returncode != 0
+
+
+def test_cosine_fit_fails_on_missing_log(tmp_path):
+    result = run("post.cosine_fit", tmp_path / "none.log")
+    assert result.returncode != 0
+
+
+# gain code choice
+def test_best_code_is_nearest_target():
+    assert best_code({7: 0.47, 8: 0.496, 9: 0.52}) == 8
+
+
+def test_best_code_in_both_orders():
+    assert best_code({3: 0.51, 4: 0.53}) == 3
+    assert best_code({3: 0.47, 4: 0.505}) == 4
+
+
+def test_best_code_needs_a_measure():
+    with pytest.raises(FigureError):
+        best_code({})
+
+
+def test_gain_pick_reads_a_log():
+    result = run("post.gain_pick", CASES / "gain_good.log")
+    assert result.returncode == 0, result.stderr
+    assert "gain.best_code = 9" in result.stdout
+    assert "gain.vout_v = 0.50100" in result.stdout
+
+
+def test_gain_pick_fails_on_garbled_line():
+    result = run("post.gain_pick", CASES / "gain_garbled.log")
+    assert result.returncode != 0
+
+
+# figure reader
+def test_reader_rejects_nan(tmp_path):
+    log = tmp_path / "run.log"
+    log.write_text("gain.vout_code8_v = nan\n")
+    with pytest.raises(FigureError):
+        read_figures(log, "gain.")
