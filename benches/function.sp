@@ -49,14 +49,14 @@ foreach window 1 2 3 4 5 6 7 8
   meas tran coefficient find vdiff at=$&t_read
   meas tran zero_level find v(zero) at=$&t_read
   if zero_level > half
-    echo "function.read_in_reset = $window"
+    echo "read_in_reset = $window"
   end
   let coefficient_mv = 1000 * coefficient
   let index = $window - 1
-  echo "function.coef$&index\_mv = $&coefficient_mv"
+  echo "coef$&index\_mv = $&coefficient_mv"
 end
 meas tran error_level find v(trim_error) at=$&t_read
 let error_flag = error_level > half
-echo "function.trim_error = $&error_flag"
+echo "trim_error = $&error_flag"
 .endc
 .end

@@ -77,11 +77,11 @@ let comparator_mv = 1000 * v_comparator
 let residual_mv = 1000 * (abs(v_residual) + abs(v_comparator))
 let window_mv = 1000 * v_residual
 let error_flag = error_level > half
-echo "trim.untrimmed_mv = $&untrimmed_mv"
-echo "trim.window_mv = $&window_mv"
-echo "trim.comparator_mv = $&comparator_mv"
-echo "trim.residual_mv = $&residual_mv"
-echo "trim.code = $&code_value"
-echo "trim.error = $&error_flag"
+echo "untrimmed_mv = $&untrimmed_mv"
+echo "window_mv = $&window_mv"
+echo "comparator_mv = $&comparator_mv"
+echo "residual_mv = $&residual_mv"
+echo "code = $&code_value"
+echo "error = $&error_flag"
 .endc
 .end

@@ -1,2 +1,47 @@
-.subckt ap_switch a
-.ends
+* ------------------------------------------------------------------
+* ap_switch.spice  transmission-gate commutator with calibration tie
+* ------------------------------------------------------------------
+.subckt ap_switch inp inn vcmi ip in basis cal vddd vssa
+
+* ---------------------------------------------------------------- drive (vddd)
+xinvbasis  basis_b     basis        vddd vssa  sg13g2_inv_1
+xinvcal    cal_b       cal          vddd vssa  sg13g2_inv_1
+
+* break-before-make
+* Each phase waits for the other to have fallen through two gate delays,
+* so inp and inn are never joined while basis changes.
+xnorst     straight_x  basis_b cross_late     vddd vssa  sg13g2_nor2_1
+xnorcr     cross_x     basis   straight_late  vddd vssa  sg13g2_nor2_1
+xdlyst     straight_late straight_x vddd vssa  sg13g2_dlygate4sd3_1
+xdlycr     cross_late  cross_x      vddd vssa  sg13g2_dlygate4sd3_1
+xandst     straight    straight_x cal_b   vddd vssa  sg13g2_and2_1
+xandcr     cross       cross_x    cal_b   vddd vssa  sg13g2_and2_1
+xinvst     straight_b  straight     vddd vssa  sg13g2_inv_1
+xinvcr     cross_b     cross        vddd vssa  sg13g2_inv_1
+
+* ---------------------------------------------------------------- straight: inp to ip, inn to in
+* Vicm 0.2 V leaves the NMOS 0.9 V of drive, so it sets the on resistance
+* near 20 kohm. The PMOS is kept minimum so it adds little gate charge.
+xnsp       inp  straight    ip   vssa  sg13_lv_nmos  w=0.5u   l=0.13u
+xpsp       inp  straight_b  ip   vddd  sg13_lv_pmos  w=0.5u   l=0.13u
+xnsn       inn  straight    in   vssa  sg13_lv_nmos  w=0.5u   l=0.13u   $ twin of xnsp
+xpsn       inn  straight_b  in   vddd  sg13_lv_pmos  w=0.5u   l=0.13u
+
+* ---------------------------------------------------------------- crossed: inp to in, inn to ip
+xncp       inp  cross       in   vssa  sg13_lv_nmos  w=0.5u   l=0.13u   $ twin of xnsp
+xpcp       inp  cross_b     in   vddd  sg13_lv_pmos  w=0.5u   l=0.13u
+xncn       inn  cross       ip   vssa  sg13_lv_nmos  w=0.5u   l=0.13u
+xpcn       inn  cross_b     ip   vddd  sg13_lv_pmos  w=0.5u   l=0.13u
+
+* ---------------------------------------------------------------- calibration tie to vcmi
+xncalp     vcmi cal         ip   vssa  sg13_lv_nmos  w=0.5u   l=0.13u
+xpcalp     vcmi cal_b       ip   vddd  sg13_lv_pmos  w=0.5u   l=0.13u
+xncaln     vcmi cal         in   vssa  sg13_lv_nmos  w=0.5u   l=0.13u   $ twin of xncalp
+xpcaln     vcmi cal_b       in   vddd  sg13_lv_pmos  w=0.5u   l=0.13u
+
+* ---------------------------------------------------------------- estimated wire loads
+cwire_ip   ip   vssa  10f    $ 100 um to the input pair
+cwire_in   in   vssa  10f
+cwire_inp  inp  vssa  5f
+cwire_inn  inn  vssa  5f
+.ends ap_switch

@@ -24,14 +24,14 @@ def cosine_error(coefficients, step_deg=PHASE_STEP_DEG):
 
 
 def main(argv):
-    figures = read_figures(run_log(argv), "function.coef")
-    names = [f"function.coef{k}_mv" for k in range(WINDOWS)]
+    figures = read_figures(run_log(argv), "coef")
+    names = [f"coef{k}_mv" for k in range(WINDOWS)]
     missing = [name for name in names if name not in figures]
     if missing:
         raise FigureError(f"missing coefficients: {', '.join(missing)}")
     amplitude, error = cosine_error([figures[name] for name in names])
-    print(f"function.amplitude_mv = {amplitude:.4f}")
-    print(f"function.cosine_error_pct = {error:.4f}")
+    print(f"amplitude_mv = {amplitude:.4f}")
+    print(f"cosine_error_pct = {error:.4f}")
 
 
 if __name__ == "__main__":

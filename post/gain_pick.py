@@ -7,7 +7,7 @@ import sys
 from post.figures import FigureError, read_figures, run_log
 
 TARGET_V = 0.5
-NAME = re.compile(r"^gain\.vout_code(\d+)_v$")
+NAME = re.compile(r"^vout_code(\d+)_v$")
 
 
 def best_code(gains, target=TARGET_V):
@@ -19,14 +19,14 @@ def best_code(gains, target=TARGET_V):
 
 def main(argv):
     gains = {}
-    for name, value in read_figures(run_log(argv), "gain.vout_code").items():
+    for name, value in read_figures(run_log(argv), "vout_code").items():
         match = NAME.match(name)
         if not match:
             raise FigureError(f"unexpected figure {name}")
         gains[int(match.group(1))] = value
     code = best_code(gains)
-    print(f"gain.best_code = {code}")
-    print(f"gain.vout_v = {gains[code]:.5f}")
+    print(f"best_code = {code}")
+    print(f"vout_v = {gains[code]:.5f}")
 
 
 if __name__ == "__main__":

@@ -66,7 +66,7 @@ def test_zero_amplitude_fails():
 def test_cosine_fit_reads_a_log():
     result = run("post.cosine_fit", CASES / "function_good.log")
     assert result.returncode == 0, result.stderr
-    assert "function.cosine_error_pct = 1.0000" in result.stdout
+    assert "cosine_error_pct = 1.0000" in result.stdout
 
 
 def test_cosine_fit_fails_on_missing_window():
@@ -102,8 +102,8 @@ def test_best_code_needs_a_measure():
 def test_gain_pick_reads_a_log():
     result = run("post.gain_pick", CASES / "gain_good.log")
     assert result.returncode == 0, result.stderr
-    assert "gain.best_code = 9" in result.stdout
-    assert "gain.vout_v = 0.50100" in result.stdout
+    assert "best_code = 9" in result.stdout
+    assert "vout_v = 0.50100" in result.stdout
 
 
 def test_gain_pick_fails_on_garbled_line():
@@ -114,6 +114,6 @@ def test_gain_pick_fails_on_garbled_line():
 # figure reader
 def test_reader_rejects_nan(tmp_path):
     log = tmp_path / "run.log"
-    log.write_text("gain.vout_code8_v = nan\n")
+    log.write_text("vout_code8_v = nan\n")
     with pytest.raises(FigureError):
-        read_figures(log, "gain.")
+        read_figures(log, "vout_code")

@@ -1,0 +1,89 @@
+* gain: differential output for +20 mV and -20 mV DC over 400 ms at candidate gain codes
+* ----------------------------------------------------------------------------
+* Each run resets, integrates +20 mV for a window, resets, integrates -20 mV.
+* Half the difference cancels the offset. Code 8 is run first, then the code
+* that a gain proportional to 20 + code predicts, and its neighbours.
+.include $ROOT/cells/ap_core.spice
+.include $ROOT/cells/ap_channel.spice
+.param amplitude = 10m
+
+* ---- supplies and reference
+vdda vdda 0 {vdd}
+vddd vddd 0 {vdd_d}
+vssa vssa 0 0
+vref_supply ref_supply 0 {vdd}
+iref ref_supply iref {iref}
+
+* ---- input: +20 mV in the first window, -20 mV in the second, 10 kohm sources
+vcm_src cm_src 0 {vicm}
+vdm_src dm 0 pwl(0 {amplitude} 402.9m {amplitude} 403m {-amplitude})
+binp inp_src 0 v = v(cm_src) + v(dm)
+binn inn_src 0 v = v(cm_src) - v(dm)
+rcm  cm_src  vcmi 10k
+rinp inp_src inp  10k
+rinn inn_src inn  10k
+
+* ---- MCU lines through kit buffers (10 us edges at the buffer inputs)
+vzero_in zero_in 0 pwl(0 {vdd_d} 2m {vdd_d} 2.01m 0 402m 0 402.01m {vdd_d} 404m {vdd_d} 404.01m 0)
+xbuf_zero zero zero_in vddd vssa sg13g2_buf_1
+xtie_hi logic_hi vddd vssa sg13g2_tiehi
+xtie_lo logic_lo vddd vssa sg13g2_tielo
+vgain0 gain0_in 0 0
+vgain1 gain1_in 0 0
+vgain2 gain2_in 0 0
+vgain3 gain3_in 0 {vdd_d}
+xbuf_gain0 gain0 gain0_in vddd vssa sg13g2_buf_1
+xbuf_gain1 gain1 gain1_in vddd vssa sg13g2_buf_1
+xbuf_gain2 gain2 gain2_in vddd vssa sg13g2_buf_1
+xbuf_gain3 gain3 gain3_in vddd vssa sg13g2_buf_1
+
+* ---- channel: basis straight, cal and strobe low, offset code 128
+xchannel inp inn vcmi outp outn iref logic_hi logic_lo zero logic_lo
++ gain0 gain1 gain2 gain3
++ logic_lo logic_lo logic_lo logic_lo logic_lo logic_lo logic_lo logic_hi cmp vdda vddd vssa ap_channel
+
+.control
+set num_threads=1
+save v(outp) v(outn)
+let half = {vdd_d} / 2
+let codes = vector(4)
+let codes[0] = 8
+let runs = 1
+let run_index = 0
+while run_index < runs
+  let code = codes[run_index]
+  let remainder = code
+  let weight = 8
+  foreach bit 3 2 1 0
+    let level = 0
+    if remainder >= weight
+      let level = {vdd_d}
+      let remainder = remainder - weight
+    end
+    alter vgain$bit dc = $&level
+    let weight = weight / 2
+  end
+  reset
+  tran 1m 806m
+  let vdiff = v(outp) - v(outn)
+  meas tran v_plus find vdiff at=401.5m
+  meas tran v_minus find vdiff at=805.5m
+  let vout = (v_plus - v_minus) / 2
+  echo "vout_code$&code\_v = $&vout"
+  if run_index = 0
+    let predicted = floor(28 * 0.5 / vout - 20 + 0.5)
+    let predicted = predicted > 1 ? predicted : 1
+    let predicted = predicted < 14 ? predicted : 14
+    let runs = 1
+    foreach step -1 0 1
+      let candidate = predicted + $step
+      if candidate ne 8
+        let codes[runs] = candidate
+        let runs = runs + 1
+      end
+    end
+  end
+  let run_index = run_index + 1
+end
+.endc
+.end

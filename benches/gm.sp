@@ -1,0 +1,44 @@
+gm: core transconductance against differential input, outputs held at vcmo
+.include $ROOT/cells/ap_core.spice
+
+* ---- supplies and reference
+vdda  vdda 0 {vdd}
+vddd  vddd 0 {vdd_d}
+vssa  vssa 0 0
+iref  vdda iref {iref}
+
+* ---- input: differential sweep around vicm, 10 kohm sources
+vdiff diff 0 0
+bip   ip_src 0 v = {vicm} + v(diff) / 2
+bin   in_src 0 v = {vicm} - v(diff) / 2
+rip   ip_src ip 10k
+rin   in_src in 10k
+
+* ---- gain code 8, offset code 128
+vhigh high 0 {vdd_d}
+vlow  low  0 0
+
+* ---- core, outputs held at vcmo
+xbias iref vcmo idac vbn vbp vcn vcp vdda vssa ap_bias
+xcore ip in outp outn vcmo low low low high
++     low low low low low low low high idac vbn vbp vcn vcp vddd vdda vssa ap_core
+vholdp outp vcmo 0
+vholdn outn vcmo 0
+
+.control
+set num_threads=1
+dc vdiff -0.02 0.02 0.001
+let idiff = i(vholdp) - i(vholdn)
+let gm_curve = deriv(idiff)
+let gm_zero = gm_curve[20]
+let deviation = 100 * abs(gm_curve / gm_zero - 1)
+let deviation_pct = vecmax(deviation)
+let gm_ns = 1e9 * gm_zero
+let offset_mv = -1000 * idiff[20] / gm_zero
+let ratio = gm_curve / gm_zero
+print ratio[0] ratio[10] ratio[30] ratio[40]
+echo "deviation_pct = $&deviation_pct"
+echo "gm_ns = $&gm_ns"
+echo "offset_mv = $&offset_mv"
+.endc
+.end

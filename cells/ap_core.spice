@@ -1,0 +1,17 @@
+* ------------------------------------------------------------------
+* ap_core.spice  OTA, common-mode feedback and trim DACs
+* ------------------------------------------------------------------
+.subckt ap_core ip in outp outn vcmo gain0 gain1 gain2 gain3
++ code0 code1 code2 code3 code4 code5 code6 code7 idac vbn vbp vcn vcp vddd vdda vssa
+
+xota       ip in sa sb outp outn vcmfbp vcmfbn vcn vcp vdda vssa  ap_ota
+xcmfb      outp outn vcmo vcmfbp vcmfbn vbn vbp vdda vssa  ap_cmfb
+xdac       gain0 gain1 gain2 gain3 code0 code1 code2 code3 code4 code5 code6 code7
++          sa sb idac vddd vdda vssa  ap_dac
+
+* ---------------------------------------------------------------- wire loads
+cwire_vcmfbp vcmfbp vssa 10f   $ cmfb to the output sources
+cwire_vcmfbn vcmfbn vssa 10f   $ cmfb to the steered sinks
+cwire_sa     sa     vssa 20f   $ ladder to the pair
+cwire_sb     sb     vssa 20f
+.ends ap_core
