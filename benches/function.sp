@@ -28,6 +28,12 @@ rinn inn_src inn  10k
 xtie_hi gain_hi vddd vssa sg13g2_tiehi
 xtie_lo gain_lo vddd vssa sg13g2_tielo
 
+* ---- MCU load on each output, 0.3 pF and 1 pA
+cload_p outp vssa 0.3p
+cload_n outn vssa 0.3p
+iload_p outp vssa 1p
+iload_n outn vssa 1p
+
 * ---- channel and logic
 xchannel inp inn vcmi outp outn iref basis cal zero strobe
 + gain_lo gain_lo gain_lo gain_hi
@@ -36,12 +42,14 @@ xlogic cmp zero cal strobe basis code7 code6 code5 code4 code3 code2 code1 code0
 + done trim_error busy mark ramp_up ramp_down sign vddd vssa ap_ctrl_boundary
 .model ap_ctrl_image d_cosim simulation="ivlng" sim_args=["$ROOT/build/rtl/ap_ctrl_function.vvp"]
 
+.csparam logic_high = {vdd_d}
+
 .control
 set num_threads=1
 save v(outp) v(outn) v(mark) v(zero) v(trim_error)
-tran 1m 9.14
+tran 5m 9.14 0 5m
 let vdiff = v(outp) - v(outn)
-let half = {vdd_d} / 2
+let half = logic_high / 2
 
 * coefficients, read in hold with zero still released
 foreach window 1 2 3 4 5 6 7 8

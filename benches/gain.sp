@@ -37,15 +37,23 @@ xbuf_gain1 gain1 gain1_in vddd vssa sg13g2_buf_1
 xbuf_gain2 gain2 gain2_in vddd vssa sg13g2_buf_1
 xbuf_gain3 gain3 gain3_in vddd vssa sg13g2_buf_1
 
+* ---- MCU load on each output, 0.3 pF and 1 pA
+cload_p outp vssa 0.3p
+cload_n outn vssa 0.3p
+iload_p outp vssa 1p
+iload_n outn vssa 1p
+
 * ---- channel: basis straight, cal and strobe low, offset code 128
 xchannel inp inn vcmi outp outn iref logic_hi logic_lo zero logic_lo
 + gain0 gain1 gain2 gain3
 + logic_lo logic_lo logic_lo logic_lo logic_lo logic_lo logic_lo logic_hi cmp vdda vddd vssa ap_channel
 
+.csparam logic_high = {vdd_d}
+
 .control
 set num_threads=1
 save v(outp) v(outn)
-let half = {vdd_d} / 2
+let half = logic_high / 2
 let codes = vector(4)
 let codes[0] = 8
 let runs = 1
@@ -57,17 +65,17 @@ while run_index < runs
   foreach bit 3 2 1 0
     let level = 0
     if remainder >= weight
-      let level = {vdd_d}
+      let level = logic_high
       let remainder = remainder - weight
     end
     alter vgain$bit dc = $&level
     let weight = weight / 2
   end
   reset
-  tran 1m 806m
+  tran 10m 804.5m 0 10m
   let vdiff = v(outp) - v(outn)
-  meas tran v_plus find vdiff at=401.5m
-  meas tran v_minus find vdiff at=805.5m
+  meas tran v_plus find vdiff at=402m
+  meas tran v_minus find vdiff at=804m
   let vout = (v_plus - v_minus) / 2
   echo "vout_code$&code\_v = $&vout"
   if run_index = 0

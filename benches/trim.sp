@@ -26,6 +26,12 @@ rinn inn_src inn  10k
 xtie_hi gain_hi vddd vssa sg13g2_tiehi
 xtie_lo gain_lo vddd vssa sg13g2_tielo
 
+* ---- MCU load on each output, 0.3 pF and 1 pA
+cload_p outp vssa 0.3p
+cload_n outn vssa 0.3p
+iload_p outp vssa 1p
+iload_n outn vssa 1p
+
 * ---- channel and logic
 xchannel inp inn vcmi outp outn iref basis cal zero strobe
 + gain_lo gain_lo gain_lo gain_hi
@@ -34,13 +40,15 @@ xlogic cmp zero cal strobe basis code7 code6 code5 code4 code3 code2 code1 code0
 + done trim_error busy mark ramp_up ramp_down sign vddd vssa ap_ctrl_boundary
 .model ap_ctrl_image d_cosim simulation="ivlng" sim_args=["$ROOT/build/rtl/ap_ctrl_trim.vvp"]
 
+.csparam logic_high = {vdd_d}
+
 .control
 set num_threads=1
 save v(outp) v(outn) v(strobe) v(mark) v(cmp) v(ramp_up) v(trim_error)
 + v(code0) v(code1) v(code2) v(code3) v(code4) v(code5) v(code6) v(code7)
-tran 1m 6.56
+tran 10m 6.26 0 10m
 let vdiff = v(outp) - v(outn)
-let half = {vdd_d} / 2
+let half = logic_high / 2
 
 * untrimmed: end of the first search window, at code 128
 meas tran t_first when v(strobe)=half rise=1

@@ -1,7 +1,7 @@
 // ----------------------------------------------------------------------------
 // ap_ctrl.sv  sequencer and offset search of the projection channel
 // ----------------------------------------------------------------------------
-`timescale 1us / 1ns
+`timescale 1us / 1us
 `default_nettype none
 
 module ap_ctrl #(

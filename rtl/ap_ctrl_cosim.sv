@@ -1,7 +1,7 @@
 // ----------------------------------------------------------------------------
 // ap_ctrl_cosim.sv  ap_ctrl with MCU sequence for ngspice co-simulation
 // ----------------------------------------------------------------------------
-`timescale 1us / 1ns
+`timescale 1us / 1us
 `default_nettype none
 
 // One input vector and one output vector, because the co-simulation bridge
@@ -23,7 +23,8 @@ module ap_ctrl_cosim #(
     localparam int RAMP_WINDOW  = 6150;
     localparam int LEAD_TICKS   = 3;
     localparam int READ_TICK    = 412;
-    localparam int RAMP_TURN    = 100;
+    localparam int RAMP_TURN    = 32;
+    localparam int RAMP_END     = 96;
 
     logic        clk;
     logic        rst_n;
@@ -109,7 +110,7 @@ module ap_ctrl_cosim #(
                 start <= 1'b1;
             if (tick == FIRST_WINDOW + READ_TICK + LEAD_TICKS)
                 mark <= 1'b1;
-            if (window_index == 0 && window_tick >= 0 && window_tick < 400) begin
+            if (window_index == 0 && window_tick >= 0 && window_tick < RAMP_END) begin
                 ramp_down <= window_tick < RAMP_TURN;
                 ramp_up   <= window_tick >= RAMP_TURN;
                 sample    <= window_tick >= RAMP_TURN && window_tick[0] == 1'b0;

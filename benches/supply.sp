@@ -1,0 +1,51 @@
+supply: analog supply current while integrating, averaged over a transient
+* ----------------------------------------------------------------------------
+* supply.sp  analog supply current while integrating
+* ----------------------------------------------------------------------------
+.include $ROOT/cells/ap_core.spice
+.include $ROOT/cells/ap_channel.spice
+
+* ---- supplies and reference
+* vdda ramps up in 100 us, so the bias start-up is part of the run
+vdda vdda 0 pwl(0 0 100u {vdd})
+vddd vddd 0 {vdd_d}
+vssa vssa 0 0
+vref_supply ref_supply 0 {vdd}
+iref ref_supply iref {iref}
+
+* ---- input: 20 mV DC differential, 10 kohm sources
+binp inp_src 0 v = {vicm} + 10m
+binn inn_src 0 v = {vicm} - 10m
+vcm  cm_src  0 {vicm}
+rinp inp_src inp  10k
+rinn inn_src inn  10k
+rcm  cm_src  vcmi 10k
+
+* ---- MCU lines through kit buffers, 10 us edges
+vzero_in zero_in 0 pwl(0 {vdd_d} 2m {vdd_d} 2.01m 0)
+xbuf_zero zero zero_in vddd vssa sg13g2_buf_1
+xtie_hi logic_hi vddd vssa sg13g2_tiehi
+xtie_lo logic_lo vddd vssa sg13g2_tielo
+
+* ---- MCU load on each output, 0.3 pF and 1 pA
+cload_p outp vssa 0.3p
+cload_n outn vssa 0.3p
+iload_p outp vssa 1p
+iload_n outn vssa 1p
+
+* ---- channel: basis straight, cal and strobe low, gain 8, offset code 128
+xchannel inp inn vcmi outp outn iref logic_hi logic_lo zero logic_lo
++ logic_lo logic_lo logic_lo logic_hi
++ logic_lo logic_lo logic_lo logic_lo logic_lo logic_lo logic_lo logic_hi cmp vdda vddd vssa ap_channel
+
+.control
+set num_threads=1
+save i(vdda) v(outp) v(outn)
+tran 1m 30m 0 1m
+let idda = -i(vdda)
+meas tran idd_avg avg idda from=10m to=30m
+meas tran vout_end find v(outp) at=30m
+let idd_na = 1e9 * idd_avg
+echo "idd_na = $&idd_na"
+.endc
+.end

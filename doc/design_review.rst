@@ -1,0 +1,103 @@
+..
+   ----------------------------------------------------------------------------
+   design_review.rst  faults found in the channel plan and their cover
+   ----------------------------------------------------------------------------
+
+=====================
+Design review results
+=====================
+
+1. Findings
+===========
+
+The plan was read by reviewers with no part in it, who worked concrete cases through it by reading and arithmetic. Each finding below names the failing case, its severity, the fix taken into the design, and the test or run that covers it. A run named as planned is not built yet and stands in signoff/pending.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 28 28
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R1
+     - At ff_hot the trim step is 5.6 mV at the output and the comparator trips at +2 mV, so a sign-only scan ends a whole step off and the residual reaches 12 to 13 mV with ladder DNL.
+     - serious
+     - The scan starts with a window at the SAR result and ends with a midpoint window (200 ticks at code c, 200 at c + 1) that keeps the nearer code. The comparator is sized for 1 mV at 3 sigma and counted twice. Offset ladder DNL sigma at most 0.25 LSB.
+     - Trim bench on the whole channel with the logic in co-simulation, 6 mismatch samples at each corner (residual_offset). Planned: directed logic-bench cases and the model's search over 1000 draws.
+   * - R2
+     - Started from the top rail with only the PMOS sources steered, the outputs fall on the 0.19 nA mirror sink alone and take about 100 ms to settle.
+     - serious
+     - The common-mode loop also steers a share of the NMOS sinks (vcmfbn), so each output is pulled either way by at least 5 nA. Loop unity gain near 100 Hz.
+     - Startup bench from each rail (cm_startup), cmloop bench with the real gate loads (cm_phase_margin).
+   * - R3
+     - A 40 um2 comparator input gate on an output draws 9 pA at ff_hot, which drains a full window by 23%.
+     - serious
+     - Gate and junction current on each output at most 1 pA with a slope of at most 1 pS over 0.25 to 0.83 V at ff_hot. Small weak-inversion sense devices, minimum-width reset switches, at most 0.1 pA of gate current in a steered ladder leg.
+     - Hold bench node-current sweep (node_current_pa, node_slope_ps). Dac bench 127 to 128 step over codes 120 to 136 (step_127_128_lsb).
+   * - R4
+     - Local switch drivers on vdda fed by 1.08 V logic lines draw 15 to 80 nA of crowbar current when the supplies are 0.24 V apart.
+     - minor
+     - Every local switch driver runs on vddd. Only the comparator output crosses from vdda to vddd, into a gate.
+     - Supply bench (supply_current). Planned: the supply crossing with vdda and vddd 0.24 V apart.
+   * - R5
+     - With three states, the logic returns to idle after a window, asserts zero and wipes the coefficient before the MCU reads it.
+     - minor
+     - Four states. Hold keeps cal asserted and zero released until the next start or trim.
+     - Function bench reads each coefficient in hold and reports a read taken with zero asserted (read_in_reset). Planned: logic-bench sequence case.
+   * - R6
+     - 1/f noise moves the input offset by about 73 uV across the 6 s search, which transient runs cannot show.
+     - minor
+     - Noise targets of 10 uV/rtHz of 1/f and 8 uV/rtHz white at 5 Hz.
+     - Noise bench (input_noise, an estimate from .noise). Planned: the model's search with 1/f noise on.
+   * - R7
+     - At ss_cold a PMOS common-mode sense gate at 0.80 V needs its source above the 1.08 V supply, so the upper output goes unsensed and the loop lifts both outputs.
+     - serious
+     - Complementary NMOS and PMOS difference pairs, so each output from 0.25 to 0.83 V is sensed by a conducting pair.
+     - Cmloop bench at +-0.56 V differential (cm_error_mv, phase margin there); conversion gain and function rows at ss_cold.
+   * - R8
+     - The residual offset and trim range rows bind the extracted core, but only schematic runs were planned, so a layout slip in the ladder passes every row.
+     - serious
+     - The core is drawn and named in the models configuration, and a configuration of kind analog runs DRC, LVS and the trim range row on it.
+     - Planned with the drawn core, with a planted layout fault.
+   * - R9
+     - A sign read at full scale leaves the comparator's conducting input gates on the outputs and moves the held coefficient by far more than 10 mV in a millisecond.
+     - serious
+     - The comparator times itself from the strobe edge. Guarded switches connect its input gates to the outputs for a short sample and open before the latch fires.
+     - Hold bench: one full-scale sample after the hold (sample_step_pct); comparator bench (kick_mv, idle_leak_pa).
+   * - R10
+     - An ADC sampling capacitor of 5 pF on each output takes 14% of the coefficient, and no bench applied a load.
+     - serious
+     - Each output may carry at most 0.3 pF and 1 pA, stated in the README and the datasheet. A larger ADC reads through a buffer.
+     - 0.3 pF and 1 pA to vssa on each output in the gain, hold, supply and function benches.
+   * - R11
+     - The drain edges of 2 um sense devices see most of the supply across the oxide and put about 10 pS of slope on each output at ff_hot.
+     - serious
+     - Sense devices 0.15 to 0.3 um wide with their drains cascoded near vcmo.
+     - Hold bench node-current sweep at ff_hot with every block in place.
+   * - R12
+     - A clipped PMOS sense half keeps its current, so the common mode settles 33 to 43 mV high at +-0.5 to 0.56 V differential.
+     - serious
+     - Each output's NMOS and PMOS halves share one tail current steered by that output's level.
+     - Cmloop bench common-mode error at +-0.56 V differential at ss_cold (cm_error_mv).
+   * - R13
+     - Without vcmo at its ports, the comparator's switches can be guarded only at a rail and leak 157 pA at ff_hot.
+     - serious
+     - The comparator takes vcmo, and its sample switches are transmission-gate T-switches whose middle node sits at vcmo while open.
+     - Hold bench node-current sweep with the comparator idle; comparator bench.
+   * - R14
+     - A 2% sample step alone uses the whole 10 mV hold droop row.
+     - serious
+     - The hold row judges the millisecond before any sample, and the sample step is judged as its own figure at 2%.
+     - Hold bench (droop_mv, then sample_step_pct).
+   * - R15
+     - Extracted trim runs and faults push one whole CI run to about 290 CPU-minutes, past CI's limit on a 2-core machine.
+     - serious
+     - One CI run stays under 200 CPU-minutes. Trim at most 4 CPU-minutes (5 extracted), function 6, other benches 1.5, fault benches 1.
+     - CPU time of each bench recorded in the CPU time record.
+   * - R16
+     - Without a logic supply at its ports, the DAC's 12 local inverters would run on vdda and draw 24 to 120 nA with the supplies apart.
+     - minor
+     - ap_dac and ap_core take vddd, and their local inverters run on it.
+     - Dac bench; supply bench.
