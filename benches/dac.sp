@@ -1,243 +1,201 @@
-ap_dac half currents, gain steps, trim transfer, DNL and headroom
+dac: half currents, gain steps, trim transfer, DNL, gate current and headroom
+* ------------------------------------------------------------------
+* dac.sp  gain and trim ladder testbench
+* ------------------------------------------------------------------
 
-* ------------------------------------------------------------------ supplies and reference
-vdda   vdda  0  {vdd}
-vddd   vddd  0  {vdd_d}
-iref   idac  0  {iref}
+* ------------------------------------------------------------------
+* supplies and reference
+* ------------------------------------------------------------------
+vdac    vdac 0 {vdd}
+vbias   vbias_supply 0 {vdd}
+vddd    vddd 0 {vdd_d}
+vref    ref_supply 0 {vdd}
+iref    ref_supply iref {iref}
 
-* pair sources held at 0.65 V
-vsa    sa    0  0.65
-vsb    sb    0  0.65
+xbias   iref vcmo idac vbn vbp vcn vcp vbias_supply 0 ap_bias
 
-* ------------------------------------------------------------------ logic lines
-* 1 kohm source behind each line; the levels are set in the control section
-vg0  g0  0  0
-vg1  g1  0  0
-vg2  g2  0  0
-vg3  g3  0  {vdd_d}
-vc0  c0  0  0
-vc1  c1  0  0
-vc2  c2  0  0
-vc3  c3  0  0
-vc4  c4  0  0
-vc5  c5  0  0
-vc6  c6  0  0
-vc7  c7  0  {vdd_d}
-rg0  g0  gain0  1k
-rg1  g1  gain1  1k
-rg2  g2  gain2  1k
-rg3  g3  gain3  1k
-rc0  c0  code0  1k
-rc1  c1  code1  1k
-rc2  c2  code2  1k
-rc3  c3  code3  1k
-rc4  c4  code4  1k
-rc5  c5  code5  1k
-rc6  c6  code6  1k
-rc7  c7  code7  1k
+* ------------------------------------------------------------------
+* pair sources, both held at vpair
+* ------------------------------------------------------------------
+vpair   pair 0 0.65
+vsa     sa pair 0
+vsb     sb pair 0
 
-xdac gain0 gain1 gain2 gain3 code0 code1 code2 code3 code4 code5 code6 code7
-+ sa sb idac vddd vdda 0 ap_dac
+* ------------------------------------------------------------------
+* code and gain lines
+* ------------------------------------------------------------------
+* Each line is one bit of a swept code voltage, rounded to the nearest
+* integer, behind 1 kohm.
+vcode   code 0 128
+vgain   gain 0 8
+bc0     c0 0 v = {vdd_d} * (floor(v(code) + 0.5) - 2 * floor((v(code) + 0.5) / 2))
+bc1     c1 0 v = {vdd_d} * (floor((v(code) + 0.5) / 2) - 2 * floor((v(code) + 0.5) / 4))
+bc2     c2 0 v = {vdd_d} * (floor((v(code) + 0.5) / 4) - 2 * floor((v(code) + 0.5) / 8))
+bc3     c3 0 v = {vdd_d} * (floor((v(code) + 0.5) / 8) - 2 * floor((v(code) + 0.5) / 16))
+bc4     c4 0 v = {vdd_d} * (floor((v(code) + 0.5) / 16) - 2 * floor((v(code) + 0.5) / 32))
+bc5     c5 0 v = {vdd_d} * (floor((v(code) + 0.5) / 32) - 2 * floor((v(code) + 0.5) / 64))
+bc6     c6 0 v = {vdd_d} * (floor((v(code) + 0.5) / 64) - 2 * floor((v(code) + 0.5) / 128))
+bc7     c7 0 v = {vdd_d} * (floor((v(code) + 0.5) / 128) - 2 * floor((v(code) + 0.5) / 256))
+bg0     g0 0 v = {vdd_d} * (floor(v(gain) + 0.5) - 2 * floor((v(gain) + 0.5) / 2))
+bg1     g1 0 v = {vdd_d} * (floor((v(gain) + 0.5) / 2) - 2 * floor((v(gain) + 0.5) / 4))
+bg2     g2 0 v = {vdd_d} * (floor((v(gain) + 0.5) / 4) - 2 * floor((v(gain) + 0.5) / 8))
+bg3     g3 0 v = {vdd_d} * (floor((v(gain) + 0.5) / 8) - 2 * floor((v(gain) + 0.5) / 16))
+rc0     c0 code0 1k
+rc1     c1 code1 1k
+rc2     c2 code2 1k
+rc3     c3 code3 1k
+rc4     c4 code4 1k
+rc5     c5 code5 1k
+rc6     c6 code6 1k
+rc7     c7 code7 1k
+rg0     g0 gain0 1k
+rg1     g1 gain1 1k
+rg2     g2 gain2 1k
+rg3     g3 gain3 1k
 
-* picoamp steps on nanoamp currents need tight tolerances and a small gmin
-.options gmin=1e-15 abstol=1e-16 reltol=1e-6
+* ------------------------------------------------------------------
+* ladder
+* ------------------------------------------------------------------
+xdac    gain0 gain1 gain2 gain3 code0 code1 code2 code3 code4 code5 code6 code7
++       sa sb idac vddd vdac 0 ap_dac
 
-.csparam logic_high = {vdd_d}
+.nodeset v(idac)=0.92 v(xdac.ref_mid)=1.1 v(xdac.sum)=1.09 v(iref)=0.22
+
+* A code step moves 11 pA, so currents are solved to 1 fA. A tighter reltol
+* stalls the operating point on the long mirror stacks.
+.options abstol=1e-15
+
 .csparam supply_level = {vdd}
 
 .control
 set num_threads=1
-let high = logic_high
+save i(vsa) i(vsb) i(vdac) i(vbias) vcmo
++ @n.xdac.xsega8.nsg13_lv_nmos[ige] @n.xdac.xbita0.nsg13_lv_nmos[ige]
 
-* code and gain setters
-define bit(value, k) floor(value / 2^k) - 2 * floor(value / 2^(k + 1))
-
-* every vector is made before the first analysis, so it lives in the const plot
-let k = 0
-let c = 0
-let v0 = 0
-let v1 = 0
-let v2 = 0
-let v3 = 0
-let v4 = 0
-let v5 = 0
-let v6 = 0
-let v7 = 0
-let step = 0
-let step_max = 0
-let supply = 0
-let is_gain = vector(16)
-let codes = vector(19)
-let delta = vector(19)
-let total = vector(19)
-let lsb = 0
-let dnl_max = 0
-let step_127_128_lsb = 0
-let is_ref = 0
-let is_now = 0
-let vs = 0
-let failed = 0
-let compliance_v = 0
-let headroom_ok = 0
+* results live in the const plot, so they are made before the first analysis
+let gain_step_max_pct = 0
+let gain_step_min_pct = 0
 let is_na = 0
 let is_min_na = 0
 let is_max_na = 0
-let gain_step_max_pct = 0
 let supply_na = 0
-let skew_hi_pct = 0
+let bias_na = 0
 let skew_lo_pct = 0
-let sum_change_pct = 0
+let skew_hi_pct = 0
+let share_spread_pct = 0
 let lsb_pa = 0
 let dnl_max_lsb = 0
+let step_127_128_lsb = 0
 let mid_offset_lsb = 0
-
-* ------------------------------------------------------------------ gain sweep at code 128
-let k = 0
-while k < 16
-  let v0 = bit(k, 0) * high
-  let v1 = bit(k, 1) * high
-  let v2 = bit(k, 2) * high
-  let v3 = bit(k, 3) * high
-  alter vg0 dc = $&v0
-  alter vg1 dc = $&v1
-  alter vg2 dc = $&v2
-  alter vg3 dc = $&v3
-  op
-  let is_gain[k] = (i(vsa) + i(vsb)) / 2
-  if k = 8
-    let supply = -i(vdda)
-  end
-  let k = k + 1
-end
-let step_max = 0
-let k = 0
-while k < 15
-  let step = (is_gain[k + 1] - is_gain[k]) / is_gain[k]
-  if step > step_max
-    let step_max = step
-  end
-  let k = k + 1
-end
-let is_na = is_gain[8] * 1e9
-let is_min_na = is_gain[0] * 1e9
-let is_max_na = is_gain[15] * 1e9
-let gain_step_max_pct = step_max * 100
-let supply_na = supply * 1e9
-
-* gain 8 from here on
-alter vg0 dc = 0
-alter vg1 dc = 0
-alter vg2 dc = 0
-alter vg3 dc = $&high
-
-* ------------------------------------------------------------------ trim transfer
-* codes 0 and 255 first, then 120 to 136 for the steps around mid-scale
-let codes[0] = 0
-let codes[1] = 255
-let k = 2
-while k < 19
-  let codes[k] = 118 + k
-  let k = k + 1
-end
-let k = 0
-while k < 19
-  let c = codes[k]
-  let v0 = bit(c, 0) * high
-  let v1 = bit(c, 1) * high
-  let v2 = bit(c, 2) * high
-  let v3 = bit(c, 3) * high
-  let v4 = bit(c, 4) * high
-  let v5 = bit(c, 5) * high
-  let v6 = bit(c, 6) * high
-  let v7 = bit(c, 7) * high
-  alter vc0 dc = $&v0
-  alter vc1 dc = $&v1
-  alter vc2 dc = $&v2
-  alter vc3 dc = $&v3
-  alter vc4 dc = $&v4
-  alter vc5 dc = $&v5
-  alter vc6 dc = $&v6
-  alter vc7 dc = $&v7
-  op
-  let delta[k] = (i(vsa) - i(vsb)) / 2
-  let total[k] = i(vsa) + i(vsb)
-  let k = k + 1
-end
-let skew_hi_pct = delta[1] / is_gain[8] * 100
-let skew_lo_pct = delta[0] / is_gain[8] * 100
-let sum_change_pct = (total[1] - total[0]) / total[0] * 100
-
-* one LSB is a change of delta by lsb/2, since delta is half the difference
-let lsb = (delta[18] - delta[2]) * 2 / 16
-let lsb_pa = lsb * 1e12
-let dnl_max = 0
-let k = 2
-while k < 18
-  let step = (delta[k + 1] - delta[k]) * 2 / lsb
-  if abs(step - 1) > dnl_max
-    let dnl_max = abs(step - 1)
-  end
-  if codes[k] = 127
-    let step_127_128_lsb = step
-  end
-  let k = k + 1
-end
-let dnl_max_lsb = dnl_max
-let mid_offset_lsb = delta[10] * 2 / lsb
-
-* ------------------------------------------------------------------ headroom at gain 15, code 128
-alter vg0 dc = $&high
-alter vg1 dc = $&high
-alter vg2 dc = $&high
-alter vc0 dc = 0
-alter vc1 dc = 0
-alter vc2 dc = 0
-alter vc3 dc = 0
-alter vc4 dc = 0
-alter vc5 dc = 0
-alter vc6 dc = 0
-alter vc7 dc = $&high
-alter vsa dc = 0.55
-alter vsb dc = 0.55
-op
-let is_ref = (i(vsa) + i(vsb)) / 2
-let compliance_v = 0.5
+let gate_segment_pa = 0
+let gate_bit_pa = 0
+let compliance_v = 0
 let failed = 0
-let vs = 0.5
-while vs < 0.8005
-  alter vsa dc = $&vs
-  alter vsb dc = $&vs
-  op
-  let is_now = (i(vsa) + i(vsb)) / 2
-  if abs(is_now / is_ref - 1) < 0.01
+let headroom_v = 0
+let headroom_drop_pct = 0
+let vcmo_v = 0
+let k = 0
+let skew_ends = vector(6)
+let share = vector(3)
+
+* ------------------------------------------------------------------
+* gain sweep at code 128
+* ------------------------------------------------------------------
+dc vgain 0 15 1
+let is_gain = (i(vsa) + i(vsb)) / 2
+let steps = is_gain[1,15] / is_gain[0,14] - 1
+let gain_step_max_pct = 100 * vecmax(steps)
+let gain_step_min_pct = 100 * vecmin(steps)
+let is_na = 1e9 * is_gain[8]
+let is_min_na = 1e9 * is_gain[0]
+let is_max_na = 1e9 * is_gain[15]
+let supply_na = -1e9 * i(vdac)[8]
+let bias_na = -1e9 * i(vbias)[8]
+let vcmo_v = v(vcmo)[8]
+
+* ------------------------------------------------------------------
+* trim ends at gains 0, 8 and 15
+* ------------------------------------------------------------------
+let k = 0
+foreach level 0 8 15
+  alter vgain dc = $level
+  dc vcode 0 255 255
+  let skew = 100 * (i(vsa) - i(vsb)) / (i(vsa) + i(vsb))
+  let skew_ends[k] = skew[0]
+  let skew_ends[k + 1] = skew[1]
+  let k = k + 2
+end
+let skew_lo_pct = skew_ends[2]
+let skew_hi_pct = skew_ends[3]
+let share[0] = skew_ends[1] - skew_ends[0]
+let share[1] = skew_ends[3] - skew_ends[2]
+let share[2] = skew_ends[5] - skew_ends[4]
+let share_spread_pct = 100 * (vecmax(share) - vecmin(share)) / share[1]
+
+* ------------------------------------------------------------------
+* codes 120 to 136 at gain 8
+* ------------------------------------------------------------------
+alter vgain dc = 8
+dc vcode 120 136 1
+let difference = i(vsa) - i(vsb)
+let lsb = (difference[16] - difference[0]) / 16
+let lsb_pa = 1e12 * lsb
+let dnl = difference[1,16] / lsb - difference[0,15] / lsb - 1
+let dnl_max_lsb = vecmax(abs(dnl))
+let step_127_128_lsb = dnl[7] + 1
+let mid_offset_lsb = difference[8] / lsb
+* an on switch passes all of its gate current into its leg
+let gate_segment = @n.xdac.xsega8.nsg13_lv_nmos[ige]
+let gate_bit = @n.xdac.xbita0.nsg13_lv_nmos[ige]
+let gate_segment_pa = 1e12 * abs(gate_segment[8])
+let gate_bit_pa = 1e12 * abs(gate_bit[7])
+
+* ------------------------------------------------------------------
+* headroom at gain 15, code 128
+* ------------------------------------------------------------------
+* The ladder's output conductance lowers Is slowly as the pair sources rise.
+* Is at vdda - 0.35 V is compared with Is at 0.55 V, and the compliance is
+* where Is has fallen by 3%.
+alter vgain dc = 15
+alter vcode dc = 128
+dc vpair 0.55 1.05 0.02
+let is_ratio = (i(vsa) + i(vsb)) / (i(vsa)[0] + i(vsb)[0])
+let top = floor((supply_level - 0.35 - 0.55) / 0.02 + 0.5)
+let headroom_drop_pct = 100 * (1 - is_ratio[$&top])
+let compliance_v = 0.55
+let k = 0
+let failed = 0
+while k < length(is_ratio)
+  if is_ratio[k] > 0.97
     if failed = 0
-      let compliance_v = vs
+      let compliance_v = 0.55 + 0.02 * k
     end
   else
-    if vs > 0.55
-      let failed = 1
-    end
+    let failed = 1
   end
-  let vs = vs + 0.01
+  let k = k + 1
 end
-let headroom_ok = 0
-if compliance_v >= supply_level - 0.35
-  let headroom_ok = 1
-end
+let headroom_v = supply_level - compliance_v
 
 echo "is_na = $&is_na"
 echo "is_min_na = $&is_min_na"
 echo "is_max_na = $&is_max_na"
 echo "gain_step_max_pct = $&gain_step_max_pct"
+echo "gain_step_min_pct = $&gain_step_min_pct"
 echo "skew_hi_pct = $&skew_hi_pct"
 echo "skew_lo_pct = $&skew_lo_pct"
+echo "share_spread_pct = $&share_spread_pct"
 echo "lsb_pa = $&lsb_pa"
 echo "step_127_128_lsb = $&step_127_128_lsb"
 echo "dnl_max_lsb = $&dnl_max_lsb"
 echo "mid_offset_lsb = $&mid_offset_lsb"
-echo "sum_change_pct = $&sum_change_pct"
+echo "gate_segment_pa = $&gate_segment_pa"
+echo "gate_bit_pa = $&gate_bit_pa"
+echo "headroom_drop_pct = $&headroom_drop_pct"
 echo "compliance_v = $&compliance_v"
-echo "headroom_ok = $&headroom_ok"
+echo "headroom_v = $&headroom_v"
 echo "supply_na = $&supply_na"
+echo "bias_na = $&bias_na"
+echo "vcmo_v = $&vcmo_v"
 .endc
 .end

@@ -54,34 +54,55 @@ xinvs14    seg14_b seg14 vddd vssa            sg13g2_inv_1
 xinvs15    seg15_b seg15 vddd vssa            sg13g2_inv_1
 
 * ---------------------------------------------------------------- reference
-* The reference is a composite diode: the long upper half is 19 gain units and
-* the short wide lower half, 84 times stronger, holds ref_mid 0.12 V below vdda.
-* The gain sources and the divider form the same composite, so the gain sources
-* need no cascode bias of their own and the whole DAC takes 0.25 V of headroom.
-xref0      ref_mid idac vdda vdda             sg13_lv_pmos  w=0.3u l=30u         $ 4/19 nA, weak inversion, long for gain matching
-xref1      ref_mid idac vdda vdda             sg13_lv_pmos  w=0.3u l=30u         $ copy of xref0
-xref2      ref_mid idac vdda vdda             sg13_lv_pmos  w=0.3u l=30u
-xref3      ref_mid idac vdda vdda             sg13_lv_pmos  w=0.3u l=30u
-xref4      ref_mid idac vdda vdda             sg13_lv_pmos  w=0.3u l=30u
-xref5      ref_mid idac vdda vdda             sg13_lv_pmos  w=0.3u l=30u
-xref6      ref_mid idac vdda vdda             sg13_lv_pmos  w=0.3u l=30u
-xref7      ref_mid idac vdda vdda             sg13_lv_pmos  w=0.3u l=30u
-xref8      ref_mid idac vdda vdda             sg13_lv_pmos  w=0.3u l=30u
-xref9      ref_mid idac vdda vdda             sg13_lv_pmos  w=0.3u l=30u
-xref10     ref_mid idac vdda vdda             sg13_lv_pmos  w=0.3u l=30u
-xref11     ref_mid idac vdda vdda             sg13_lv_pmos  w=0.3u l=30u
-xref12     ref_mid idac vdda vdda             sg13_lv_pmos  w=0.3u l=30u
-xref13     ref_mid idac vdda vdda             sg13_lv_pmos  w=0.3u l=30u
-xref14     ref_mid idac vdda vdda             sg13_lv_pmos  w=0.3u l=30u
-xref15     ref_mid idac vdda vdda             sg13_lv_pmos  w=0.3u l=30u
-xref16     ref_mid idac vdda vdda             sg13_lv_pmos  w=0.3u l=30u
-xref17     ref_mid idac vdda vdda             sg13_lv_pmos  w=0.3u l=30u
-xref18     ref_mid idac vdda vdda             sg13_lv_pmos  w=0.3u l=30u
-xreflow    idac idac ref_mid vdda             sg13_lv_pmos  w=16u l=1u           $ 4 nA, strength 84 x the upper half
+* The reference is a composite diode. Its upper half is 19 stacks of two gain
+* units, so 2 nA sets the unit current that 19 single units would at 4 nA. Its
+* lower half is 27 divider units, 71 times stronger as the divider is at gain
+* code 8, and holds ref_mid 0.1 V below vdda. The gain sources and the divider
+* form the same composite, so the gain sources need no cascode bias of their
+* own and the whole DAC takes 0.25 V of headroom.
+xref0a     ref0 idac vdda vdda             sg13_lv_pmos  w=0.3u l=30u         $ 0.1 nA, weak inversion, long for gain matching
+xref0b     ref_mid idac ref0 vdda          sg13_lv_pmos  w=0.3u l=30u         $ stacked twin of xref0a
+xref1a     ref1 idac vdda vdda             sg13_lv_pmos  w=0.3u l=30u
+xref1b     ref_mid idac ref1 vdda          sg13_lv_pmos  w=0.3u l=30u
+xref2a     ref2 idac vdda vdda             sg13_lv_pmos  w=0.3u l=30u
+xref2b     ref_mid idac ref2 vdda          sg13_lv_pmos  w=0.3u l=30u
+xref3a     ref3 idac vdda vdda             sg13_lv_pmos  w=0.3u l=30u
+xref3b     ref_mid idac ref3 vdda          sg13_lv_pmos  w=0.3u l=30u
+xref4a     ref4 idac vdda vdda             sg13_lv_pmos  w=0.3u l=30u
+xref4b     ref_mid idac ref4 vdda          sg13_lv_pmos  w=0.3u l=30u
+xref5a     ref5 idac vdda vdda             sg13_lv_pmos  w=0.3u l=30u
+xref5b     ref_mid idac ref5 vdda          sg13_lv_pmos  w=0.3u l=30u
+xref6a     ref6 idac vdda vdda             sg13_lv_pmos  w=0.3u l=30u
+xref6b     ref_mid idac ref6 vdda          sg13_lv_pmos  w=0.3u l=30u
+xref7a     ref7 idac vdda vdda             sg13_lv_pmos  w=0.3u l=30u
+xref7b     ref_mid idac ref7 vdda          sg13_lv_pmos  w=0.3u l=30u
+xref8a     ref8 idac vdda vdda             sg13_lv_pmos  w=0.3u l=30u
+xref8b     ref_mid idac ref8 vdda          sg13_lv_pmos  w=0.3u l=30u
+xref9a     ref9 idac vdda vdda             sg13_lv_pmos  w=0.3u l=30u
+xref9b     ref_mid idac ref9 vdda          sg13_lv_pmos  w=0.3u l=30u
+xref10a    ref10 idac vdda vdda            sg13_lv_pmos  w=0.3u l=30u
+xref10b    ref_mid idac ref10 vdda         sg13_lv_pmos  w=0.3u l=30u
+xref11a    ref11 idac vdda vdda            sg13_lv_pmos  w=0.3u l=30u
+xref11b    ref_mid idac ref11 vdda         sg13_lv_pmos  w=0.3u l=30u
+xref12a    ref12 idac vdda vdda            sg13_lv_pmos  w=0.3u l=30u
+xref12b    ref_mid idac ref12 vdda         sg13_lv_pmos  w=0.3u l=30u
+xref13a    ref13 idac vdda vdda            sg13_lv_pmos  w=0.3u l=30u
+xref13b    ref_mid idac ref13 vdda         sg13_lv_pmos  w=0.3u l=30u
+xref14a    ref14 idac vdda vdda            sg13_lv_pmos  w=0.3u l=30u
+xref14b    ref_mid idac ref14 vdda         sg13_lv_pmos  w=0.3u l=30u
+xref15a    ref15 idac vdda vdda            sg13_lv_pmos  w=0.3u l=30u
+xref15b    ref_mid idac ref15 vdda         sg13_lv_pmos  w=0.3u l=30u
+xref16a    ref16 idac vdda vdda            sg13_lv_pmos  w=0.3u l=30u
+xref16b    ref_mid idac ref16 vdda         sg13_lv_pmos  w=0.3u l=30u
+xref17a    ref17 idac vdda vdda            sg13_lv_pmos  w=0.3u l=30u
+xref17b    ref_mid idac ref17 vdda         sg13_lv_pmos  w=0.3u l=30u
+xref18a    ref18 idac vdda vdda            sg13_lv_pmos  w=0.3u l=30u
+xref18b    ref_mid idac ref18 vdda         sg13_lv_pmos  w=0.3u l=30u
+xreflow    idac idac ref_mid vdda          sg13_lv_pmos  w=81u l=12u ng=27    $ 2 nA, divider units so ref_mid tracks sum
 
 * ---------------------------------------------------------------- gain sources
 * Each unit gives 2 Iu to the divider. Code 0 gives 20 units, code 15 gives 35.
-xfix0      sum idac vdda vdda                 sg13_lv_pmos  w=0.3u l=30u         $ 0.21 nA each, copy of xref0
+xfix0      sum idac vdda vdda                 sg13_lv_pmos  w=0.3u l=30u         $ 0.21 nA each, twin of xref0a
 xfix1      sum idac vdda vdda                 sg13_lv_pmos  w=0.3u l=30u
 xfix2      sum idac vdda vdda                 sg13_lv_pmos  w=0.3u l=30u
 xfix3      sum idac vdda vdda                 sg13_lv_pmos  w=0.3u l=30u
@@ -105,7 +126,7 @@ xfix19     sum idac vdda vdda                 sg13_lv_pmos  w=0.3u l=30u
 * gain bit 0, 1 unit
 xpass0     gain0_gate gain0_b idac vdda       sg13_lv_pmos  w=0.15u l=2u         $ joins the unit gates to idac
 xpull0     gain0_gate gain0 vdda vdda         sg13_lv_pmos  w=0.15u l=2u         $ parks them at vdda, long for low leakage
-xgain0_0   sum gain0_gate vdda vdda           sg13_lv_pmos  w=0.3u l=30u         $ copy of xref0
+xgain0_0   sum gain0_gate vdda vdda           sg13_lv_pmos  w=0.3u l=30u         $ twin of xref0a
 
 * gain bit 1, 2 units
 xpass1     gain1_gate gain1_b idac vdda       sg13_lv_pmos  w=0.15u l=2u
@@ -135,14 +156,17 @@ xgain3_7   sum gain3_gate vdda vdda           sg13_lv_pmos  w=0.3u l=30u
 
 * ---------------------------------------------------------------- divider
 * Every divider device has its gate on idac and its bulk on vdda, so the currents
-* divide by strength alone. 94 unit strengths share the summed current: 39 to
-* each half and 16 to the trim, which covers +-17% of the half current Is.
-xhalfa     sa idac sum vdda                   sg13_lv_pmos  w=117u l=12u ng=39   $ 39 units for the sa half, saturated
-xhalfb     sb idac sum vdda                   sg13_lv_pmos  w=117u l=12u ng=39   $ 39 units for the sb half
+* divide by strength alone. 80 unit strengths share the summed current: 32 to
+* each half and 16 to the trim, which covers +-20% of the half current Is.
+xhalfa     sa idac sum vdda                   sg13_lv_pmos  w=96u l=12u ng=32    $ 32 units for the sa half, saturated
+xhalfb     sb idac sum vdda                   sg13_lv_pmos  w=96u l=12u ng=32    $ 32 units for the sb half
 
 * segments for code[7:4], one unit (16 LSB) each
+* Every leg adds the same leakage at its output edge, whatever its weight:
+* about 6 pA at ff_hot from each 3 um leg drain (drain junction and gate
+* overlap) against a 5 pA LSB, so the major steps are wrong there.
 xseg1      tap1 idac sum vdda                 sg13_lv_pmos  w=3u l=12u           $ 36 um2 for 1.1% matching, 16 LSB
-xsega1     sa seg1 tap1 vssa                  sg13_lv_nmos  w=0.15u l=0.13u      $ minimum switch, gate current 0.05 pA
+xsega1     sa seg1 tap1 vssa                  sg13_lv_nmos  w=0.15u l=0.13u      $ minimum switch, gate current 0.01 pA at tt
 xsegb1     sb seg1_b tap1 vssa                sg13_lv_nmos  w=0.15u l=0.13u
 xseg2      tap2 idac sum vdda                 sg13_lv_pmos  w=3u l=12u           $ copy of xseg1
 xsega2     sa seg2 tap2 vssa                  sg13_lv_nmos  w=0.15u l=0.13u
@@ -163,7 +187,7 @@ xseg7      tap7 idac sum vdda                 sg13_lv_pmos  w=3u l=12u
 xsega7     sa seg7 tap7 vssa                  sg13_lv_nmos  w=0.15u l=0.13u
 xsegb7     sb seg7_b tap7 vssa                sg13_lv_nmos  w=0.15u l=0.13u
 xseg8      tap8 idac sum vdda                 sg13_lv_pmos  w=3u l=12u
-xsega8     sa seg8 tap8 vssa                  sg13_lv_nmos  w=0.15u l=0.13u
+xsega8     sa code7 tap8 vssa                  sg13_lv_nmos  w=0.15u l=0.13u
 xsegb8     sb seg8_b tap8 vssa                sg13_lv_nmos  w=0.15u l=0.13u
 xseg9      tap9 idac sum vdda                 sg13_lv_pmos  w=3u l=12u
 xsega9     sa seg9 tap9 vssa                  sg13_lv_nmos  w=0.15u l=0.13u
