@@ -12,13 +12,13 @@ xinvzero   zero_b  zero  vddd vssa  sg13g2_inv_1
 * device is used because the long lv NMOS has the lower threshold and leaks
 * ten times more.
 xnrp1      outp    zero    midp  vssa  sg13_lv_nmos  w=0.15u  l=0.13u   $ output side, minimum width
-xnrp2      midp    zero    vcmo  vssa  sg13_lv_nmos  w=0.15u  l=0.13u
+xnrp2      midp    zero    vcmo  vssa  sg13_lv_nmos  w=0.15u  l=0.13u   $ vcmo side, 0.5 V of drive at ss_cold
 xnrp3      midp    zero_b  vcmo  vssa  sg13_lv_nmos  w=0.15u  l=0.13u   $ guard while open
 
 * ---------------------------------------------------------------- outn
 xnrn1      outn    zero    midn  vssa  sg13_lv_nmos  w=0.15u  l=0.13u   $ twin of xnrp1
-xnrn2      midn    zero    vcmo  vssa  sg13_lv_nmos  w=0.15u  l=0.13u
-xnrn3      midn    zero_b  vcmo  vssa  sg13_lv_nmos  w=0.15u  l=0.13u
+xnrn2      midn    zero    vcmo  vssa  sg13_lv_nmos  w=0.15u  l=0.13u   $ twin of xnrp2
+xnrn3      midn    zero_b  vcmo  vssa  sg13_lv_nmos  w=0.15u  l=0.13u   $ twin of xnrp3
 
 * ---------------------------------------------------------------- estimated wire loads
 cwire_midp midp vssa  2f

@@ -21,23 +21,23 @@ xinvcr     cross_b     cross        vddd vssa  sg13g2_inv_1
 
 * ---------------------------------------------------------------- straight: inp to ip, inn to in
 * Vicm 0.2 V leaves the NMOS 0.9 V of drive, so it sets the on resistance
-* near 20 kohm. The PMOS is kept minimum so it adds little gate charge.
+* near 20 kohm.
 xnsp       inp  straight    ip   vssa  sg13_lv_nmos  w=0.5u   l=0.13u
-xpsp       inp  straight_b  ip   vddd  sg13_lv_pmos  w=0.5u   l=0.13u
+xpsp       inp  straight_b  ip   vddd  sg13_lv_pmos  w=0.5u   l=0.13u   $ same size as the NMOS for balanced charge injection
 xnsn       inn  straight    in   vssa  sg13_lv_nmos  w=0.5u   l=0.13u   $ twin of xnsp
-xpsn       inn  straight_b  in   vddd  sg13_lv_pmos  w=0.5u   l=0.13u
+xpsn       inn  straight_b  in   vddd  sg13_lv_pmos  w=0.5u   l=0.13u   $ twin of xpsp
 
 * ---------------------------------------------------------------- crossed: inp to in, inn to ip
 xncp       inp  cross       in   vssa  sg13_lv_nmos  w=0.5u   l=0.13u   $ twin of xnsp
-xpcp       inp  cross_b     in   vddd  sg13_lv_pmos  w=0.5u   l=0.13u
-xncn       inn  cross       ip   vssa  sg13_lv_nmos  w=0.5u   l=0.13u
-xpcn       inn  cross_b     ip   vddd  sg13_lv_pmos  w=0.5u   l=0.13u
+xpcp       inp  cross_b     in   vddd  sg13_lv_pmos  w=0.5u   l=0.13u   $ twin of xpsp
+xncn       inn  cross       ip   vssa  sg13_lv_nmos  w=0.5u   l=0.13u   $ twin of xnsp
+xpcn       inn  cross_b     ip   vddd  sg13_lv_pmos  w=0.5u   l=0.13u   $ twin of xpsp
 
 * ---------------------------------------------------------------- calibration tie to vcmi
-xncalp     vcmi cal         ip   vssa  sg13_lv_nmos  w=0.5u   l=0.13u
-xpcalp     vcmi cal_b       ip   vddd  sg13_lv_pmos  w=0.5u   l=0.13u
+xncalp     vcmi cal         ip   vssa  sg13_lv_nmos  w=0.5u   l=0.13u   $ as the input gates, settles ip in microseconds
+xpcalp     vcmi cal_b       ip   vddd  sg13_lv_pmos  w=0.5u   l=0.13u   $ twin of xpsp
 xncaln     vcmi cal         in   vssa  sg13_lv_nmos  w=0.5u   l=0.13u   $ twin of xncalp
-xpcaln     vcmi cal_b       in   vddd  sg13_lv_pmos  w=0.5u   l=0.13u
+xpcaln     vcmi cal_b       in   vddd  sg13_lv_pmos  w=0.5u   l=0.13u   $ twin of xpsp
 
 * ---------------------------------------------------------------- estimated wire loads
 cwire_ip   ip   vssa  10f    $ 100 um to the input pair
