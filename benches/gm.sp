@@ -23,7 +23,8 @@ xbias iref vcmo idac vbn vbp vcn vcp vdda vssa ap_bias
 xcore ip in outp outn vcmo low low low high
 +     low low low low low low low high idac vbn vbp vcn vcp vddd vdda vssa ap_core
 vholdp outp vcmo 0
-vholdn outn vcmo 0
+vholdn outn outn_mirror 0
+emirror outn_mirror vcmo outp vcmo -1
 
 .control
 set num_threads=1
@@ -40,5 +41,14 @@ print ratio[0] ratio[10] ratio[30] ratio[40]
 echo "deviation_pct = $&deviation_pct"
 echo "gm_ns = $&gm_ns"
 echo "offset_mv = $&offset_mv"
+
+* ---- output resistance per node, outputs swept 0.1 V apart each way at zero input
+dc vholdp 0 0.1 0.01
+let iout_up = i(vholdp) - i(vholdn)
+set up = $curplot
+dc vholdp 0 -0.1 -0.01
+let iout_down = i(vholdp) - i(vholdn)
+let rout_tohm = abs(0.4 / ({$up}.iout_up[10] - iout_down[10])) / 1e12
+echo "rout_tohm = $&rout_tohm"
 .endc
 .end
