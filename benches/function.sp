@@ -15,6 +15,8 @@ vddd vddd 0 {vdd_d}
 vssa vssa 0 0
 vref_supply ref_supply 0 {vdd}
 iref ref_supply iref {iref}
+rref ref_supply iref 100g       $ output resistance of the reference
+cref iref vssa 1p               $ reference pin and its line
 
 * ---- input: 20 mV differential sinusoid, 10 kohm sources
 bcm  cm_src  0 v = {vicm}
@@ -61,7 +63,7 @@ foreach window 1 2 3 4 5 6 7 8
   end
   let coefficient_mv = 1000 * coefficient
   let index = $window - 1
-  echo "coef$&index\_mv = $&coefficient_mv"
+  echo "coef_mv$&index = $&coefficient_mv"
 end
 meas tran error_level find v(trim_error) at=$&t_read
 let error_flag = error_level > half

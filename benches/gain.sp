@@ -13,6 +13,8 @@ vddd vddd 0 {vdd_d}
 vssa vssa 0 0
 vref_supply ref_supply 0 {vdd}
 iref ref_supply iref {iref}
+rref ref_supply iref 100g       $ output resistance of the reference
+cref iref vssa 1p               $ reference pin and its line
 
 * ---- input: +20 mV in the first window, -20 mV in the second, 10 kohm sources
 vcm_src cm_src 0 {vicm}
@@ -77,7 +79,8 @@ while run_index < runs
   meas tran v_plus find vdiff at=402m
   meas tran v_minus find vdiff at=804m
   let vout = (v_plus - v_minus) / 2
-  echo "vout_code$&code\_v = $&vout"
+  echo "run_code$&run_index = $&code"
+  echo "run_vout$&run_index = $&vout"
   if run_index = 0
     let predicted = floor(28 * 0.5 / vout - 20 + 0.5)
     let predicted = predicted > 1 ? predicted : 1

@@ -12,6 +12,8 @@ vddd vddd 0 {vdd_d}
 vssa vssa 0 0
 vref_supply ref_supply 0 {vdd}
 iref ref_supply iref {iref}
+rref ref_supply iref 100g       $ output resistance of the reference
+cref iref vssa 1p               $ reference pin and its line
 
 * ---- input: 20 mV DC differential, 10 kohm sources
 binp inp_src 0 v = {vicm} + 10m

@@ -13,6 +13,8 @@ vddd vddd 0 {vdd_d}
 vssa vssa 0 0
 vref_supply ref_supply 0 {vdd}
 iref ref_supply iref {iref}
+rref ref_supply iref 100g       $ output resistance of the reference
+cref iref vssa 1p               $ reference pin and its line
 
 * ---- input: 10 kohm sources, +-1 mV differential only in the ramp window
 bcm  cm_src  0 v = {vicm}

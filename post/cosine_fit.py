@@ -24,8 +24,8 @@ def cosine_error(coefficients, step_deg=PHASE_STEP_DEG):
 
 
 def main(argv):
-    figures = read_figures(run_log(argv), "coef")
-    names = [f"coef{k}_mv" for k in range(WINDOWS)]
+    figures = read_figures(run_log(argv), "coef_mv")
+    names = [f"coef_mv{k}" for k in range(WINDOWS)]
     missing = [name for name in names if name not in figures]
     if missing:
         raise FigureError(f"missing coefficients: {', '.join(missing)}")

@@ -7,7 +7,8 @@ import sys
 from post.figures import FigureError, read_figures, run_log
 
 TARGET_V = 0.5
-NAME = re.compile(r"^vout_code(\d+)_v$")
+CODE = re.compile(r"^run_code(\d+)$")
+VOUT = re.compile(r"^run_vout(\d+)$")
 
 
 def best_code(gains, target=TARGET_V):
@@ -17,13 +18,28 @@ def best_code(gains, target=TARGET_V):
     return min(sorted(gains), key=lambda code: abs(gains[code] - target))
 
 
-def main(argv):
-    gains = {}
-    for name, value in read_figures(run_log(argv), "vout_code").items():
-        match = NAME.match(name)
-        if not match:
+def pair_runs(figures):
+    """Gain code to output, from the run_codeN and run_voutN lines of one log."""
+    codes, outputs = {}, {}
+    for name, value in figures.items():
+        if match := CODE.match(name):
+            codes[int(match.group(1))] = value
+        elif match := VOUT.match(name):
+            outputs[int(match.group(1))] = value
+        else:
             raise FigureError(f"unexpected figure {name}")
-        gains[int(match.group(1))] = value
+    if codes.keys() != outputs.keys():
+        raise FigureError("a run has a code without an output, or an output without a code")
+    gains = {}
+    for run, code in codes.items():
+        if code != int(code) or not 0 <= code <= 15:
+            raise FigureError(f"run {run} has no gain code: {code}")
+        gains[int(code)] = outputs[run]
+    return gains
+
+
+def main(argv):
+    gains = pair_runs(read_figures(run_log(argv), "run_"))
     code = best_code(gains)
     print(f"best_code = {code}")
     print(f"vout_v = {gains[code]:.5f}")

@@ -106,6 +106,11 @@ def test_gain_pick_reads_a_log():
     assert "vout_v = 0.50100" in result.stdout
 
 
+def test_gain_pick_fails_on_unpaired_run():
+    result = run("post.gain_pick", CASES / "gain_missing.log")
+    assert result.returncode != 0
+
+
 def test_gain_pick_fails_on_garbled_line():
     result = run("post.gain_pick", CASES / "gain_garbled.log")
     assert result.returncode != 0
@@ -114,6 +119,6 @@ def test_gain_pick_fails_on_garbled_line():
 # figure reader
 def test_reader_rejects_nan(tmp_path):
     log = tmp_path / "run.log"
-    log.write_text("vout_code8_v = nan\n")
+    log.write_text("run_vout0 = nan\n")
     with pytest.raises(FigureError):
-        read_figures(log, "vout_code")
+        read_figures(log, "run_")
