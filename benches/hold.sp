@@ -70,7 +70,7 @@ meas tran d_end find diff at=1.05m
 meas tran d_before find diff at=1.099m
 meas tran d_after find diff at=1.149m
 let droop_mv = 1e3*abs(d_end - d_start)
-let sample_step_pct = 100*(d_after - d_before)/d_before
+let sample_step_pct = 100*abs((d_after - d_before)/d_before)
 echo "droop_mv = $&droop_mv"
 echo "sample_step_pct = $&sample_step_pct"
 

@@ -31,8 +31,19 @@ The table below is filled from signoff runs as the rows are met. A row that is n
 | Row | Limit | Value | Corner | View | Run |
 |---|---|---|---|---|---|
 
-## 3. Use
+## 3. Output load
 
-Two commands serve a fresh machine. `make` builds the logic and runs the typical function run, printing the 8 coefficients and the cosine error. `make test` runs the project's pytest, then `signoff run` whole on each configuration in signoff/, then prints the pending list.
+The coefficient is held on two unbuffered 30 pF capacitors, so the MCU's ADC may load each output with at most 0.3 pF and 1 pA at 70 C. A larger sampling capacitor shares away more than 1% of the coefficient, and such an ADC must read through a buffer on the MCU side. The MCU reads the coefficient before it samples the sign, because a sign read shares the held charge with the comparator's input gates (at most 2% at full scale). The gain, hold, supply, trim and function benches carry this load on each output.
 
-The project needs the `signoff` command, which is installed on the machine with ngspice 45, Icarus Verilog and Verilator. Only a last line of SIGNOFF PASS from `signoff run` is signed off. SIGNOFF OPEN means that every failing item stands in signoff/pending.
+## 4. Use
+
+Two commands serve a fresh machine:
+
+| Command | What it runs |
+|---|---|
+| `make` | builds the logic and runs the typical function run, printing the 8 coefficients and the cosine error |
+| `make test` | the project's pytest, then `signoff run` whole on each configuration in signoff/, then the pending list |
+
+The project needs the `signoff` command, which is installed on the machine with ngspice 45, Icarus Verilog and Verilator. Only a last line of SIGNOFF PASS from `signoff run` is signed off. SIGNOFF OPEN means that every failing item stands in signoff/pending, with its reason. `.ci/run` installs what the run uses and calls `make test`.
+
+While designing, one bench runs at one corner with `signoff sim signoff/channel.toml BENCH --corner tt`.
