@@ -22,12 +22,13 @@ abridge_out [zero_d cal_d strobe_d basis_d c7_d c6_d c5_d c4_d c3_d c2_d c1_d c0
 + [zero_a cal_a strobe_a basis_a c7_a c6_a c5_a c4_a c3_a c2_a c1_a c0_a
 + done_a error_a busy_a mark_a up_a down_a sign_a] ap_bridge_out
 
-* output buffers
-xbuf_zero   zero       zero_a   vddd vssa sg13g2_buf_1
-xbuf_cal    cal        cal_a    vddd vssa sg13g2_buf_1
+* output drivers
+* zero, cal, basis and code7 arrive inverted and pass an inverter
+xinv_zero   zero       zero_a   vddd vssa sg13g2_inv_1
+xinv_cal    cal        cal_a    vddd vssa sg13g2_inv_1
 xbuf_strobe strobe     strobe_a vddd vssa sg13g2_buf_1
-xbuf_basis  basis      basis_a  vddd vssa sg13g2_buf_1
-xbuf_code7  code7      c7_a     vddd vssa sg13g2_buf_1
+xinv_basis  basis      basis_a  vddd vssa sg13g2_inv_1
+xinv_code7  code7      c7_a     vddd vssa sg13g2_inv_1
 xbuf_code6  code6      c6_a     vddd vssa sg13g2_buf_1
 xbuf_code5  code5      c5_a     vddd vssa sg13g2_buf_1
 xbuf_code4  code4      c4_a     vddd vssa sg13g2_buf_1

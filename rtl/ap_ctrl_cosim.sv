@@ -121,7 +121,11 @@ module ap_ctrl_cosim #(
         end
     end
 
-    assign dout = {zero, cal, strobe, basis, code, done, trim_error, busy, mark, ramp_up, ramp_down, sign};
+    // Lines that rest high after reset leave inverted and pass a kit inverter
+    // in the deck. The bridge holds every output low until the first accepted
+    // timestep, so the operating point at time zero is then already idle.
+    assign dout = {~zero, ~cal, strobe, ~basis, ~code[7], code[6:0],
+                   done, trim_error, busy, mark, ramp_up, ramp_down, sign};
 
 endmodule
 
