@@ -25,8 +25,8 @@ rcm  cm_src  vcmi 10k
 rinp inp_src inp  10k
 rinn inn_src inn  10k
 
-* ---- MCU lines through kit buffers (10 us edges at the buffer inputs)
-vzero_in zero_in 0 pwl(0 {vdd_d} 2m {vdd_d} 2.01m 0 402m 0 402.01m {vdd_d} 404m {vdd_d} 404.01m 0)
+* ---- MCU lines through kit buffers (10 ns edges at the buffer inputs, as from a port pin)
+vzero_in zero_in 0 pwl(0 {vdd_d} 2m {vdd_d} 2.00001m 0 402m 0 402.00001m {vdd_d} 404m {vdd_d} 404.00001m 0)
 xbuf_zero zero zero_in vddd vssa sg13g2_buf_1
 xtie_hi logic_hi vddd vssa sg13g2_tiehi
 xtie_lo logic_lo vddd vssa sg13g2_tielo
@@ -62,6 +62,7 @@ let runs = 1
 let run_index = 0
 while run_index < runs
   let code = codes[run_index]
+  reset
   let remainder = code
   let weight = 8
   foreach bit 3 2 1 0
@@ -73,7 +74,6 @@ while run_index < runs
     alter vgain$bit dc = $&level
     let weight = weight / 2
   end
-  reset
   tran 10m 804.5m 0 10m
   let vdiff = v(outp) - v(outn)
   meas tran v_plus find vdiff at=402m

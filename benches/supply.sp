@@ -23,8 +23,8 @@ rinp inp_src inp  10k
 rinn inn_src inn  10k
 rcm  cm_src  vcmi 10k
 
-* ---- MCU lines through kit buffers, 10 us edges
-vzero_in zero_in 0 pwl(0 {vdd_d} 2m {vdd_d} 2.01m 0)
+* ---- MCU lines through kit buffers, 10 ns edges as from a port pin
+vzero_in zero_in 0 pwl(0 {vdd_d} 2m {vdd_d} 2.00001m 0)
 xbuf_zero zero zero_in vddd vssa sg13g2_buf_1
 xtie_hi logic_hi vddd vssa sg13g2_tiehi
 xtie_lo logic_lo vddd vssa sg13g2_tielo
