@@ -44,8 +44,31 @@ xbuf_up     ramp_up    up_a     vddd vssa sg13g2_buf_1
 xbuf_down   ramp_down  down_a   vddd vssa sg13g2_buf_1
 xbuf_sign   sign       sign_a   vddd vssa sg13g2_buf_1
 
+* estimated wire loads
+* A buffer with nothing on its output switches in femtoseconds, and the
+* transient stalled on such an edge, so every line carries its wire.
+cwire_zero       zero       vssa 10f
+cwire_cal        cal        vssa 10f
+cwire_strobe     strobe     vssa 10f
+cwire_basis      basis      vssa 10f
+cwire_code7      code7      vssa 10f
+cwire_code6      code6      vssa 10f
+cwire_code5      code5      vssa 10f
+cwire_code4      code4      vssa 10f
+cwire_code3      code3      vssa 10f
+cwire_code2      code2      vssa 10f
+cwire_code1      code1      vssa 10f
+cwire_code0      code0      vssa 10f
+cwire_done       done       vssa 10f
+cwire_trim_error trim_error vssa 10f
+cwire_busy       busy       vssa 10f
+cwire_mark       mark       vssa 10f
+cwire_ramp_up    ramp_up    vssa 10f
+cwire_ramp_down  ramp_down  vssa 10f
+cwire_sign       sign       vssa 10f
+
 .model ap_bridge_in adc_bridge in_low={vdd_d/2} in_high={vdd_d/2} rise_delay=1n fall_delay=1n
 .model ap_bridge_out dac_bridge out_low=0 out_high={vdd_d} out_undef={vdd_d/2}
-+ input_load=1f t_rise=200p t_fall=200p
++ input_load=1f t_rise=5n t_fall=5n
 
 .ends ap_ctrl_boundary

@@ -46,6 +46,10 @@ xlogic cmp zero cal strobe basis code7 code6 code5 code4 code3 code2 code1 code0
 
 .csparam logic_high = {vdd_d}
 
+* Output and node currents are picoamps, so the current tolerance sits far
+* below ngspice's default of 1 pA.
+.options abstol=1e-15 chgtol=1e-16
+
 .control
 set num_threads=1
 save v(outp) v(outn) v(mark) v(zero) v(trim_error)

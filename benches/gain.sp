@@ -52,6 +52,10 @@ xchannel inp inn vcmi outp outn iref logic_hi logic_lo zero logic_lo
 
 .csparam logic_high = {vdd_d}
 
+* Output and node currents are picoamps, so the current tolerance sits far
+* below ngspice's default of 1 pA.
+.options abstol=1e-15 chgtol=1e-16
+
 .control
 set num_threads=1
 save v(outp) v(outn)

@@ -40,6 +40,10 @@ xchannel inp inn vcmi outp outn iref logic_hi logic_lo zero logic_lo
 + logic_lo logic_lo logic_lo logic_hi
 + logic_lo logic_lo logic_lo logic_lo logic_lo logic_lo logic_lo logic_hi cmp vdda vddd vssa ap_channel
 
+* Output and node currents are picoamps, so the current tolerance sits far
+* below ngspice's default of 1 pA.
+.options abstol=1e-15 chgtol=1e-16
+
 .control
 set num_threads=1
 save i(vdda) v(outp) v(outn)

@@ -77,17 +77,17 @@ let pair_source_v = v(xcore.sa)[8]
 * ------------------------------------------------------------------
 * nulls at the ends of the code
 * ------------------------------------------------------------------
-alter vcode dc = 0
-dc vdiff -0.04 0.04 0.002
-let idiff = i(vholdp) - i(vholdn)
-meas dc null_low when idiff=0
-let vos_low = null_low
-
 alter vcode dc = 255
 dc vdiff -0.04 0.04 0.002
 let idiff = i(vholdp) - i(vholdn)
 meas dc null_high when idiff=0
 let vos_high = null_high
+
+alter vcode dc = 0
+dc vdiff -0.04 0.04 0.002
+let idiff = i(vholdp) - i(vholdn)
+meas dc null_low when idiff=0
+let vos_low = null_low
 
 let up_mv = 1000 * (vos_high - vos_mid)
 let down_mv = 1000 * (vos_low - vos_mid)

@@ -59,10 +59,16 @@ xndb16     db     db     vssa   vssa   sg13_lv_nmos  w=0.5u   l=20u     $ twin o
 * short lv NMOS keep a usable threshold at ff 70 C, where a long one passes
 * nanoamps with its gate at its source.
 xnmirp     sinkp  da     vssa   vssa   sg13_lv_nmos  w=0.5u   l=20u            $ twin of xnda1, 16 to 1
-xnstrp1    sinkp    vcmfbn   vssa     vssa     sg13_lv_nmos  w=4u l=0.52u ng=8  $ 0.5 nA steered at balance, 8 units of the cmfb diode
+xnstrp1    sinkp  vcmfbn strp1  vssa   sg13_lv_nmos  w=4u     l=0.13u  ng=8    $ 0.5 nA steered at balance, 8 units of the cmfb diode
+xnstrp2    strp1  vcmfbn strp2  vssa   sg13_lv_nmos  w=4u     l=0.13u  ng=8    $ twin of xnstrp1
+xnstrp3    strp2  vcmfbn strp3  vssa   sg13_lv_nmos  w=4u     l=0.13u  ng=8    $ twin of xnstrp1
+xnstrp4    strp3  vcmfbn vssa   vssa   sg13_lv_nmos  w=4u     l=0.13u  ng=8    $ twin of xnstrp1
 xncasp     outp   vcn    sinkp  vssa   sg13_lv_nmos  w=8u     l=4u             $ wide for a low gate-source voltage, so the sinks keep their drain voltage
 xnmirn     sinkn  db     vssa   vssa   sg13_lv_nmos  w=0.5u   l=20u            $ twin of xnmirp
-xnstrn1    sinkn    vcmfbn   vssa     vssa     sg13_lv_nmos  w=4u l=0.52u ng=8  $ twin of xnstrp1
+xnstrn1    sinkn  vcmfbn strn1  vssa   sg13_lv_nmos  w=4u     l=0.13u  ng=8    $ twin of xnstrp1
+xnstrn2    strn1  vcmfbn strn2  vssa   sg13_lv_nmos  w=4u     l=0.13u  ng=8    $ twin of xnstrp1
+xnstrn3    strn2  vcmfbn strn3  vssa   sg13_lv_nmos  w=4u     l=0.13u  ng=8    $ twin of xnstrp1
+xnstrn4    strn3  vcmfbn vssa   vssa   sg13_lv_nmos  w=4u     l=0.13u  ng=8    $ twin of xnstrp1
 xncasn     outn   vcn    sinkn  vssa   sg13_lv_nmos  w=8u     l=4u             $ twin of xncasp
 
 * ---------------------------------------------------------------- mirror current return

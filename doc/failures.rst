@@ -63,3 +63,28 @@ The first comparator bench took the first rising edge of cmp, which depends on t
 ====================================
 
 Benches that switch the reset or fire the comparator stopped with "timestep too small", with iref or vcmo named. The default current tolerance of 1 pA is the size of the signals here, so the sign-off options now carry abstol 1e-15 and chgtol 1e-16, and the benches that start from clamped outputs set .nodeset on iref and vcmo.
+
+12. Gain codes never applied
+============================
+
+The gain bench altered the gain lines and then called ``reset``, which restored the deck's own values, so every run integrated at code 8 and all four runs printed the same output (0.4551 V at tt). ``reset`` now comes before the alters.
+
+13. Slow bench edges held the kit buffers in their linear region
+================================================================
+
+The zero line reached its kit buffer through a 10 us ramp, which held the buffer's first stage between the rails for microseconds and stopped the transient there. A port pin switches in nanoseconds, so the benches now drive the buffers with 10 ns edges.
+
+14. Channel transient stopped at fast edges
+===========================================
+
+Assembled in ap_channel, the transient stopped with "timestep too small" at the reset edges and at the first logic outputs, and ngspice named iref, vcmi or vdda#branch. Bisection on copies (gain and supply decks at tt, schematic) showed that the named node is incidental: Newton did not converge at any step, and the cause is the series stacks of equal-gate devices, whose inner nodes carry picoamps (the 4 x 0.15/60 um reference units and the vcn replica stack in ap_bias, the 4- and 12-segment mirrors in ap_cmfb and the steered-sink stacks in ap_ota). Merging every stack into one device of the summed length made the supply and gain runs complete (15.8 nA, 21 CPU-seconds), but it lost the reason the stacks were built (the short segments' higher threshold at ff_hot), moved the core's operating point (Gm 1.80 nS at code 8) and broke the operating point of the cmloop and trimrange benches. The stacks were kept, and the whole-channel benches run with abstol 1e-15 and chgtol 1e-16, which is slow. Attempts so far: option sets (reltol 1e-3 to 1e-4, abstol, chgtol, itl4, gmin, rshunt, trap, maxord), 10 ns edges, and merging the stacks of one, two or all three blocks. A construct without equal-gate series segments that keeps the mirror ratios at ff_hot is still owed (signoff/pending).
+
+15. Co-simulated lines switched together at the first timestep
+================================================================
+
+The bridge holds every logic output low until the first accepted timestep, so the operating point at time zero had zero, cal and code7 low, and all of them switched at once 0.1 ms later, where the transient stopped. The lines that rest high after reset now leave the co-simulation wrapper inverted and pass a kit inverter, so the operating point is already the idle state.
+
+16. Comparator decision too costly to simulate
+==============================================
+
+A profile of the channel at tt showed 1,200 to 1,300 timepoints and 30 to 40 CPU-seconds per comparator decision, against about 3 CPU-seconds for the rest of a 400 ms window. The four slow delay chains were replaced by one ramp (a 0.15/60 um PMOS into 390 fF) and the latch clock now comes straight from the level shifter's inputs, which halved the timepoints (1,726 to 843 per decision in a one-comparator deck) and cut the comparator bench from 70 to 19 CPU-seconds at tt. The target of about 150 timepoints is not reached.
