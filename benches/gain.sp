@@ -87,8 +87,13 @@ while run_index < runs
   echo "run_vout$&run_index = $&vout"
   if run_index = 0
     let predicted = floor(28 * 0.5 / vout - 20 + 0.5)
-    let predicted = predicted > 1 ? predicted : 1
-    let predicted = predicted < 14 ? predicted : 14
+    * the ternary form does not clamp in ngspice's let, so plain ifs are used
+    if predicted < 1
+      let predicted = 1
+    end
+    if predicted > 14
+      let predicted = 14
+    end
     let runs = 1
     foreach step -1 0 1
       let candidate = predicted + $step
