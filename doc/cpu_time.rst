@@ -1,0 +1,74 @@
+..
+   ----------------------------------------------------------------------------
+   cpu_time.rst  CPU time of each bench and of one sign-off run
+   ----------------------------------------------------------------------------
+
+==============
+CPU time record
+==============
+
+1. Benches at tt
+================
+
+Each figure below is the user CPU time of one run of ``signoff sim signoff/channel.toml BENCH --corner tt``, measured with ``time`` on the schematic views committed with this record, on one ngspice thread. The budget is 1.5 CPU-minutes a bench, 4 for a trim run and 6 for a function run.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Bench
+     - CPU-seconds at tt
+     - Budget
+     - Note
+   * - gm
+     - 8
+     - 90
+     -
+   * - cmloop
+     - 23
+     - 90
+     -
+   * - startup
+     - 40
+     - 90
+     -
+   * - trimrange
+     - 14
+     - 90
+     -
+   * - noise
+     - 6
+     - 90
+     -
+   * - hold (70 C)
+     - 32
+     - 90
+     -
+   * - supply
+     - 43
+     - 90
+     -
+   * - gain
+     - 313
+     - 90
+     - over budget: four 804 ms transients at abstol 1e-15 and chgtol 1e-16, which the reset edges need with the stacked mirrors
+   * - dac
+     - 38
+     - 90
+     - block bench, no row of the lock
+   * - comparator
+     - 19
+     - 90
+     - block bench, not run by sign-off (no row uses it)
+   * - trim
+     - 60 before it stops
+     - 240
+     - stops at 0.42 s of 6.26 s, so its full cost is not known
+   * - function
+     - 32 before it stops
+     - 360
+     - stops at 0.42 s of 9.14 s
+
+2. Whole sign-off run
+=====================
+
+One ``signoff run signoff/channel.toml`` on this 8-core machine took 6.3 minutes of wall time and 26.3 CPU-minutes, with every trim and function run stopping early. The gain runs set the wall time. Once the trim and function runs complete, the plan's figure of about 90 CPU-minutes for 18 trim runs and 18 for the function runs applies, and the gain bench must first come back under its budget.
