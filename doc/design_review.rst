@@ -54,8 +54,8 @@ The plan was read by reviewers with no part in it, who worked concrete cases thr
    * - R7
      - At ss_cold a PMOS common-mode sense gate at 0.80 V needs its source above the 1.08 V supply, so the upper output goes unsensed and the loop lifts both outputs.
      - serious
-     - Complementary NMOS and PMOS difference pairs, so each output from 0.25 to 0.83 V is sensed by a conducting pair.
-     - Cmloop bench at +-0.56 V differential (cm_error_mv, phase margin there); conversion gain and function rows at ss_cold.
+     - Planned as complementary NMOS and PMOS difference pairs. A PMOS pair has no room for degeneration at 1.08 V and shifts the common mode by itself at full swing, so ap_cmfb senses with diode-degenerated NMOS pairs whose other gates sit on vcmo, which keeps a pair conducting at every output level.
+     - Own row cm_error_full_swing: 7.6 mV at ss_cold (cmloop bench, schematic). Phase margin at +-0.56 V is part of cm_phase_margin.
    * - R8
      - The residual offset and trim range rows bind the extracted core, but only schematic runs were planned, so a layout slip in the ladder passes every row.
      - serious
@@ -74,13 +74,13 @@ The plan was read by reviewers with no part in it, who worked concrete cases thr
    * - R11
      - The drain edges of 2 um sense devices see most of the supply across the oxide and put about 10 pS of slope on each output at ff_hot.
      - serious
-     - Sense devices 0.15 to 0.3 um wide with their drains cascoded near vcmo.
-     - Hold bench node-current sweep at ff_hot with every block in place.
+     - Sense devices 0.15 um wide. Their drains are folded about 0.15 V below vdda rather than near vcmo, because drains near vcmo starved the sense device on a high output at ff_hot.
+     - Own rows node_current and node_slope (hold bench, ff_hot): 20.3 pA and 81 pS, not met and pending. The core's output branches set most of it.
    * - R12
      - A clipped PMOS sense half keeps its current, so the common mode settles 33 to 43 mV high at +-0.5 to 0.56 V differential.
      - serious
-     - Each output's NMOS and PMOS halves share one tail current steered by that output's level.
-     - Cmloop bench common-mode error at +-0.56 V differential at ss_cold (cm_error_mv).
+     - With NMOS-only sense pairs there is no clipped PMOS half. Twelve-segment tails keep the tail drain dependence near 3%.
+     - Own row cm_error_full_swing at ss_cold (7.6 mV, cmloop bench, schematic).
    * - R13
      - Without vcmo at its ports, the comparator's switches can be guarded only at a rail and leak 157 pA at ff_hot.
      - serious
