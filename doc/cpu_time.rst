@@ -71,4 +71,4 @@ Each figure below is the user CPU time of one run of ``signoff sim signoff/chann
 2. Whole sign-off run
 =====================
 
-One ``signoff run signoff/channel.toml`` on this 8-core machine took 6.3 minutes of wall time and 26.3 CPU-minutes, with every trim and function run stopping early. The gain runs set the wall time. Once the trim and function runs complete, the plan's figure of about 90 CPU-minutes for 18 trim runs and 18 for the function runs applies, and the gain bench must first come back under its budget.
+One ``bash .ci/run`` on a clean clone of the committed sources, with an empty HOME, took 6.9 minutes of wall time and 32 CPU-minutes on this 8-core machine (apt and pip installs, build, pytest, ``signoff run signoff/channel.toml``, which ended in SIGNOFF OPEN), with every trim and function run stopping early. The gain runs set the wall time. Once the trim and function runs complete, the plan's figure of about 90 CPU-minutes for 18 trim runs and 18 for the function runs applies, and the gain bench must first come back under its budget.
