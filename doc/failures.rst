@@ -88,3 +88,8 @@ The bridge holds every logic output low until the first accepted timestep, so th
 ==============================================
 
 A profile of the channel at tt showed 1,200 to 1,300 timepoints and 30 to 40 CPU-seconds per comparator decision, against about 3 CPU-seconds for the rest of a 400 ms window. The four slow delay chains were replaced by one ramp (a 0.15/60 um PMOS into 390 fF) and the latch clock now comes straight from the level shifter's inputs, which halved the timepoints (1,726 to 843 per decision in a one-comparator deck) and cut the comparator bench from 70 to 19 CPU-seconds at tt. The target of about 150 timepoints is not reached.
+
+17. Comparator output latch metastable at power-up
+==================================================
+
+In the gain deck at tt the comparator's output NOR latch (q and q_b) came out of the operating point exactly at its metastable point, 0.525 V, and stayed there until the first strobe, drawing 22.6 uA from vddd. The first decision resolves it, and vdda is not affected, but the cell has no defined power-up state. Not mended yet: the latch needs a reset or a power-up bias of its own.
