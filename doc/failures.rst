@@ -93,3 +93,8 @@ A profile of the channel at tt showed 1,200 to 1,300 timepoints and 30 to 40 CPU
 ==================================================
 
 In the gain deck at tt the comparator's output NOR latch (q and q_b) came out of the operating point exactly at its metastable point, 0.525 V, and stayed there until the first strobe, drawing 22.6 uA from vddd. The first decision resolves it, and vdda is not affected, but the cell has no defined power-up state. Not mended yet: the latch needs a reset or a power-up bias of its own.
+
+18. Stack-free mirrors lost ff_hot
+==================================
+
+One attempt replaced every equal-gate stack with a single device chosen for its operating point at tt: the reference units as 0.15/240 um, the short-segment mirrors as single 0.15/0.13 um devices (short for the higher threshold), the common-mode tails as 0.15/1.5 um (0.15/0.13 um tails gave 52.7 mV of common-mode error), the steered sinks as one 1.2/0.13 um device of eight fingers, and the vcn replica's six-stack as one 0.15/0.3 um device. At tt every block bench still passed (gm 1.87 nS and 2.5%, phase margin 84 deg, common-mode error 6.7 mV, start-up 6.4 ms, trim range 23.6 mV, hold droop 0.84 mV at 70 C), supply and gain completed in 22 and 146 CPU-seconds, and the trim transient reached 0.83 s before it stopped. A whole run (signoff run signoff/channel.toml, schematic) then showed ff_hot lost: the common-mode loop had no unity crossing (cm_error 356 mV), start-up did not settle, the gain bench stopped with the outputs at 0 V, and the node current rose to 122 pA. The tail diodes sit at a few millivolts at ff 70 C, as in note 8. The attempt was not kept. A short tail under a separately biased cascode, checked at all three corners, is the next one to try.
