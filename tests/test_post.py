@@ -111,6 +111,12 @@ def test_gain_pick_fails_on_unpaired_run():
     assert result.returncode != 0
 
 
+def test_gain_pick_fails_on_code_outside_the_pins():
+    result = run("post.gain_pick", CASES / "gain_bad_code.log")
+    assert result.returncode != 0
+    assert "no gain code" in result.stderr
+
+
 def test_gain_pick_fails_on_garbled_line():
     result = run("post.gain_pick", CASES / "gain_garbled.log")
     assert result.returncode != 0
