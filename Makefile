@@ -3,8 +3,8 @@
 # ----------------------------------------------------------------------------
 
 PYTHON   ?= python3
-IVERILOG ?= iverilog
-RTL      := rtl/ap_ctrl.sv rtl/ap_ctrl_cosim.sv
+NGSPICE  ?= ngspice
+RTL      := rtl/ap_ctrl.sv rtl/ap_ctrl_seq.sv rtl/ap_ctrl_cosim.sv
 CONFIGS  := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
 .PHONY: all build rtl lint function test pytest signoff pending clean
@@ -13,19 +13,29 @@ all: build function
 
 build: rtl
 
-# co-simulation images, one a bench sequence
-rtl: build/rtl/ap_ctrl_trim.vvp build/rtl/ap_ctrl_function.vvp
+# co-simulation images, one a bench sequence, built by ngspice's vlnggen
+# script with Verilator. vlnggen names the library after the first .v file,
+# so the sources are copied in under that extension; the build fails unless
+# the library appears.
+COSIM_SRC := rtl/ap_ctrl_cosim.sv rtl/ap_ctrl_seq.sv rtl/ap_ctrl.sv
 
-build/rtl/ap_ctrl_trim.vvp: $(RTL)
-	@mkdir -p $(@D)
-	$(IVERILOG) -g2012 -P ap_ctrl_cosim.SEQUENCE=0 -o $@ $(RTL)
+define cosim_image
+build/rtl/$(1)/ap_ctrl_cosim.so: $(RTL)
+	rm -rf build/rtl/$(1)
+	mkdir -p build/rtl/$(1)
+	for f in $(COSIM_SRC); do cp $$$$f build/rtl/$(1)/$$$$(basename $$$$f .sv).v; done
+	cd build/rtl/$(1) && $(NGSPICE) -- vlnggen --timing -Wno-fatal -GSEQUENCE=$(2) \
+	  --top-module ap_ctrl_cosim ap_ctrl_cosim.v ap_ctrl_seq.v ap_ctrl.v > vlnggen.log 2>&1
+	test -f $$@ || { cat build/rtl/$(1)/vlnggen.log; exit 1; }
+endef
 
-build/rtl/ap_ctrl_function.vvp: $(RTL)
-	@mkdir -p $(@D)
-	$(IVERILOG) -g2012 -P ap_ctrl_cosim.SEQUENCE=1 -o $@ $(RTL)
+rtl: build/rtl/trim/ap_ctrl_cosim.so build/rtl/function/ap_ctrl_cosim.so
+
+$(eval $(call cosim_image,trim,0))
+$(eval $(call cosim_image,function,1))
 
 lint:
-	verilator --lint-only -Wall --top-module ap_ctrl_cosim $(RTL)
+	verilator --lint-only -Wall --timing --top-module ap_ctrl_cosim $(RTL)
 
 # typical function run: 8 coefficients and the cosine error
 function: rtl

@@ -1,7 +1,8 @@
 * ----------------------------------------------------------------------------
 * ap_ctrl_boundary.spice  ap_ctrl in co-simulation, kit buffers at its outputs
 * ----------------------------------------------------------------------------
-* The deck defines the d_cosim model ap_ctrl_image with the compiled sequence.
+* The deck defines the d_cosim model ap_ctrl_image with the compiled sequence
+* (a Verilator image of ap_ctrl_cosim, built by make).
 * Bridges only feed kit standard cells, so every analog input sees a real
 * driver on vddd.
 
@@ -14,7 +15,13 @@ abridge_in [cmp] [cmp_d] ap_bridge_in
 
 * logic
 alogic [cmp_d] [zero_d cal_d strobe_d basis_d c7_d c6_d c5_d c4_d c3_d c2_d c1_d c0_d
-+ done_d error_d busy_d mark_d up_d down_d sign_d] ap_ctrl_image
++ done_d error_d busy_d mark_d up_d down_d sign_d pre_d] ap_ctrl_image
+
+* look-ahead line: it toggles 1 us before any other line changes, and its
+* bridge edge keeps the analog steps short up to that change. It reaches no
+* circuit, only its own load.
+abridge_pre [pre_d] [pre_a] ap_bridge_out
+rpre pre_a vssa 1meg
 
 * logic levels to the buffer inputs
 abridge_out [zero_d cal_d strobe_d basis_d c7_d c6_d c5_d c4_d c3_d c2_d c1_d c0_d

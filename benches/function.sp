@@ -42,13 +42,13 @@ xchannel inp inn vcmi outp outn iref basis cal zero strobe
 + code0 code1 code2 code3 code4 code5 code6 code7 cmp vdda vddd vssa ap_channel
 xlogic cmp zero cal strobe basis code7 code6 code5 code4 code3 code2 code1 code0
 + done trim_error busy mark ramp_up ramp_down sign vddd vssa ap_ctrl_boundary
-.model ap_ctrl_image d_cosim simulation="ivlng" sim_args=["$ROOT/build/rtl/ap_ctrl_function.vvp"]
+.model ap_ctrl_image d_cosim simulation="$ROOT/build/rtl/function/ap_ctrl_cosim.so"
 
 .csparam logic_high = {vdd_d}
 
 * Output and node currents are picoamps, so the current tolerance sits far
 * below ngspice's default of 1 pA.
-.options abstol=1e-15 chgtol=1e-16
+.options abstol=1e-15
 
 .control
 set num_threads=1

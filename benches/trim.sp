@@ -16,10 +16,12 @@ iref ref_supply iref {iref}
 rref ref_supply iref 100g       $ output resistance of the reference
 cref iref vssa 1p               $ reference pin and its line
 
-* ---- input: 10 kohm sources, +-1 mV differential only in the ramp window
+* ---- input: 10 kohm sources, 4 mV differential only in the ramp window
+* The outputs ramp 0.5 mV a strobe: down for 8 ticks, then up through the
+* comparator's offset with a strobe every 2 ticks, 8 strobes over +-2 mV.
 bcm  cm_src  0 v = {vicm}
-binp inp_src 0 v = {vicm} + 0.5m * (v(ramp_up) - v(ramp_down)) / {vdd_d}
-binn inn_src 0 v = {vicm} - 0.5m * (v(ramp_up) - v(ramp_down)) / {vdd_d}
+binp inp_src 0 v = {vicm} + 2m * (v(ramp_up) - v(ramp_down)) / {vdd_d}
+binn inn_src 0 v = {vicm} - 2m * (v(ramp_up) - v(ramp_down)) / {vdd_d}
 rcm  cm_src  vcmi 10k
 rinp inp_src inp  10k
 rinn inn_src inn  10k
@@ -40,19 +42,19 @@ xchannel inp inn vcmi outp outn iref basis cal zero strobe
 + code0 code1 code2 code3 code4 code5 code6 code7 cmp vdda vddd vssa ap_channel
 xlogic cmp zero cal strobe basis code7 code6 code5 code4 code3 code2 code1 code0
 + done trim_error busy mark ramp_up ramp_down sign vddd vssa ap_ctrl_boundary
-.model ap_ctrl_image d_cosim simulation="ivlng" sim_args=["$ROOT/build/rtl/ap_ctrl_trim.vvp"]
+.model ap_ctrl_image d_cosim simulation="$ROOT/build/rtl/trim/ap_ctrl_cosim.so"
 
 .csparam logic_high = {vdd_d}
 
 * Output and node currents are picoamps, so the current tolerance sits far
 * below ngspice's default of 1 pA.
-.options abstol=1e-15 chgtol=1e-16
+.options abstol=1e-15
 
 .control
 set num_threads=1
 save v(outp) v(outn) v(strobe) v(mark) v(cmp) v(ramp_up) v(trim_error)
 + v(code0) v(code1) v(code2) v(code3) v(code4) v(code5) v(code6) v(code7)
-tran 10m 6.26 0 10m
+tran 10m 6.19 0 10m
 let vdiff = v(outp) - v(outn)
 let half = logic_high / 2
 

@@ -103,6 +103,11 @@ xqb_p1   q_x2 ln vddd vddd sg13_lv_pmos w=0.6u l=0.3u            $ q_b = nor(ln,
 xqb_p2   q_b q q_x2 vddd sg13_lv_pmos w=0.6u l=0.3u
 xqb_n1   q_b ln vssa vssa sg13_lv_nmos w=0.3u l=0.3u
 xqb_n2   q_b q vssa vssa sg13_lv_nmos w=0.3u l=0.3u
+* Between strobes the latch rests at q low, so it has a defined state from
+* power-up and never waits at its metastable point (design failures, note 17).
+* The decision is read before strobe falls. With lp low, q's pull-up is off
+* while this device holds it, so it draws nothing.
+xq_rst   q strobe_b vssa vssa sg13_lv_nmos w=0.6u l=0.13u        $ holds q low while strobe is low
 xob_p    cmp q_b vddd vddd sg13_lv_pmos w=1.2u l=0.13u           $ output driver
 xob_n    cmp q_b vssa vssa sg13_lv_nmos w=0.6u l=0.13u
 xoq_p    q_dummy q vddd vddd sg13_lv_pmos w=1.2u l=0.13u         $ balances the load on q

@@ -10,7 +10,7 @@ CPU time record
 1. Benches at tt
 ================
 
-Each figure below is the user CPU time of one run of ``signoff sim signoff/channel.toml BENCH --corner tt``, measured with ``time`` on the schematic views committed with this record, on one ngspice thread. The budget is 1.5 CPU-minutes a bench, 4 for a trim run and 6 for a function run.
+Each figure below is the user CPU time of one run of ``signoff sim signoff/channel.toml BENCH --corner tt`` (trim with ``--samples 0``), measured with ``time`` on the schematic views committed with this record, on one ngspice thread. The budget is 1.5 CPU-minutes a bench, 4 for a trim run and 6 for a function run.
 
 .. list-table::
    :header-rows: 1
@@ -60,13 +60,13 @@ Each figure below is the user CPU time of one run of ``signoff sim signoff/chann
      - 90
      - block bench, not run by sign-off (no row uses it)
    * - trim
-     - 60 before it stops
+     - 674 before it stops
      - 240
-     - stops at 0.42 s of 6.26 s, so its full cost is not known
+     - over budget, and stops at 6.12 s of 6.19 s (design failures, note 19); each of its 14 comparator decisions costs about 900 timepoints of the whole channel, some 40 CPU-seconds
    * - function
-     - 32 before it stops
+     - 1105
      - 360
-     - stops at 0.42 s of 9.14 s
+     - over budget for the same reason: 14 decisions in the trim, then 8 windows; the run completes at tt
 
 2. Whole sign-off run
 =====================

@@ -22,7 +22,7 @@ The trim, function and gain decks computed thresholds as ``{vdd_d} / 2`` inside 
 3. Trim run far over its CPU budget
 ===================================
 
-The first whole trim run at tt (``signoff sim signoff/channel.toml trim --corner tt``, schematic) was stopped after 10 CPU-minutes against a budget of 4. A profile of its first 0.5 s showed 1,326 timepoints for one comparator decision, a baseline of 1,000 timepoints a second set by the 1 ms print step, and 150 sample strobes in the comparator-offset ramp. The ramp now lasts 96 ticks with 32 strobes (0.125 mV a strobe at the output, over about +-2 mV), and the decks set their maximum step explicitly (10 ms for trim and gain, 5 ms for function).
+The first whole trim run at tt (``signoff sim signoff/channel.toml trim --corner tt``, schematic) was stopped after 10 CPU-minutes against a budget of 4. A profile of its first 0.5 s showed 1,326 timepoints for one comparator decision, a baseline of 1,000 timepoints a second set by the 1 ms print step, and 150 sample strobes in the comparator-offset ramp. The ramp now lasts 96 ticks with 32 strobes (0.125 mV a strobe at the output, over about +-2 mV), and the decks set their maximum step explicitly (10 ms for trim and gain, 5 ms for function). Once the whole trim ran (note 19), each decision cost about 40 CPU-seconds of the whole channel, so the ramp now lasts 24 ticks with 8 strobes (0.5 mV a strobe, over +-2 mV).
 
 4. Offset DAC bench did not converge
 ====================================
@@ -92,9 +92,34 @@ A profile of the channel at tt showed 1,200 to 1,300 timepoints and 30 to 40 CPU
 17. Comparator output latch metastable at power-up
 ==================================================
 
-In the gain deck at tt the comparator's output NOR latch (q and q_b) came out of the operating point exactly at its metastable point, 0.525 V, and stayed there until the first strobe, drawing 22.6 uA from vddd. The first decision resolves it, and vdda is not affected, but the cell has no defined power-up state. Not mended yet: the latch needs a reset or a power-up bias of its own.
+In the gain deck at tt the comparator's output NOR latch (q and q_b) came out of the operating point exactly at its metastable point, 0.525 V, and stayed there until the first strobe, drawing 22.6 uA from vddd. The first decision resolves it, and vdda is not affected, but the cell had no defined power-up state. In the channel the same symmetric state met the first decision, where ngspice also stopped in some runs. Mended: an NMOS holds q low while strobe is low, so the latch rests in a defined state from power-up and between decisions, and the decision is read before strobe falls. The comparator bench at tt still reads its trip point (-0.13 mV), decision time (2.8 us) and idle leakage (0.02 pA) (``signoff sim signoff/channel.toml comparator --corner tt``).
 
 18. Stack-free mirrors lost ff_hot
 ==================================
 
 One attempt replaced every equal-gate stack with a single device chosen for its operating point at tt: the reference units as 0.15/240 um, the short-segment mirrors as single 0.15/0.13 um devices (short for the higher threshold), the common-mode tails as 0.15/1.5 um (0.15/0.13 um tails gave 52.7 mV of common-mode error), the steered sinks as one 1.2/0.13 um device of eight fingers, and the vcn replica's six-stack as one 0.15/0.3 um device. At tt every block bench still passed (gm 1.87 nS and 2.5%, phase margin 84 deg, common-mode error 6.7 mV, start-up 6.4 ms, trim range 23.6 mV, hold droop 0.84 mV at 70 C), supply and gain completed in 22 and 146 CPU-seconds, and the trim transient reached 0.83 s before it stopped. A whole run (signoff run signoff/channel.toml, schematic) then showed ff_hot lost: the common-mode loop had no unity crossing (cm_error 356 mV), start-up did not settle, the gain bench stopped with the outputs at 0 V, and the node current rose to 122 pA. The tail diodes sit at a few millivolts at ff 70 C, as in note 8. The attempt was not kept. A short tail under a separately biased cascode, checked at all three corners, is the next one to try.
+
+19. Bridged logic edges after long analog steps stopped the channel transient
+============================================================================
+
+The trim and function transients stopped with "timestep too small" at logic edges (trim at 0.02 to 2.8 s at tt), and the Icarus co-simulation printed "time reversal" errors, which void a run. Copies of the trim deck at tt (schematic, 0.03 to 2.2 s each) located it:
+
+- Option sets did not remove it: itl4 30 to 100, gmin 1e-15 to 1e-10, reltol 1e-3 to 1e-6, abstol 1e-14 to 1e-12, rshunt, method trap, maxord 1, trtol 1, KLU, minbreak, and maximum steps from 20 us to 10 ms. Each moved the stop to another edge.
+- Merging the series stacks of ap_dac, ap_bias, ap_cmfb or ap_ota one block at a time (note 14) did not remove it either.
+- The same edges from PWL sources into the kit buffers ran through, with the channel (0.03 and 0.5 s runs), and so did edges made by an adc_bridge from such sources with a 1 ns delay. The same adc_bridge edges delayed by 0.5 ms stopped at the first delayed edge, as did edges from a d_source and from d_cosim. With a delayed edge, a breakpoint made 1 us before it let the run through; one 10 us or 100 us before did not.
+
+So a bridged edge that reaches the channel after a long analog step stops ngspice's Newton iteration at every step size, and the same edge after short steps passes. The time reversals are a separate matter: d_cosim truncates a step in which the logic has already run, by design, and only the Icarus shim reports it.
+
+Fix: the logic runs as a Verilator image, built by ``make`` with ngspice's vlnggen script, and the co-simulated top (rtl/ap_ctrl_cosim.sv) carries a look-ahead copy of the sequence, clocked 1 us before the main copy and fed the same comparator line. Whenever the copy's outputs change it toggles one more line, pre, whose bridge drives only its own 1 Mohm load (benches/ap_ctrl_boundary.spice), so the analog steps are short for the microsecond before each real edge. A copy of the trim deck with this top ran 2.2 s at tt, five searches, without a stop (630 CPU-seconds; 7,767 timepoints), and the function bench then ran whole at tt (``signoff sim signoff/channel.toml function --corner tt``, schematic, 18.4 CPU-minutes): cosine error 1.30%.
+
+It is not a full cure. The trim bench at tt still stops, now at 6.1155 s, on the edge of a monitor line after the search and the window at the chosen code (signoff/pending). Two further attempts did not help: a relay stage, in which each logic line first ramps a node of its own and an adc_bridge crossing there makes the edge for the buffer, stopped the trim run at 0.4265 s; and looser tolerances (reltol 3e-4 with chgtol 1e-13 to 1e-12) cut the time of a search window by up to four but stopped at the first comparator decision.
+
+20. Trim ladder polarity opposite to the search
+===============================================
+
+The first trim run that went through several searches (the copy of note 19) showed the search walking away from zero: the first window at code 128 ended at +0.3 mV, the search cleared bit 7, and the next window ended at +278 mV. ap_ctrl's search assumes that a higher code raises outp - outn, while the trimrange bench (tt, schematic) nulled code 255 with +23.6 mV at the input, so a higher code lowered it. No earlier bench ran the search on the transistors. ap_core now connects the ladder's halves the other way round (sb, sa), and trimrange prints -23.6 mV at code 255 and +23.8 mV at code 0 (trim range 23.6 mV, unchanged).
+
+21. Comparator reset kicks vcmo
+===============================
+
+A comparator bench copy with vcmo driven through 100 Mohm and 20 fF, as the bias cell drives it in the channel, showed vcmo rising by 0.32 V when the strobe falls (0.03 V with the bench's own 100 kohm and 2 pF). The input gates float while the latch fires, follow the pair's sources up, and are then reset into vcmo with that charge. The common-mode loop and the reset switches share vcmo, so the kick reaches them. Not mended yet: the hold bench's sample_step row includes the effect on the outputs, but the gates need resetting after the pair's sources, or a reset node of their own.

@@ -1,131 +1,53 @@
 // ----------------------------------------------------------------------------
-// ap_ctrl_cosim.sv  ap_ctrl with MCU sequence for ngspice co-simulation
+// ap_ctrl_cosim.sv  co-simulated top: the sequence and its look-ahead copy
 // ----------------------------------------------------------------------------
 `timescale 1us / 1us
 `default_nettype none
 
-// One input vector and one output vector, because the co-simulation bridge
-// maps a port list by position. The tick and the MCU's requests are made here
-// rather than in the deck: an analog clock edge costs about thirty timepoints.
+// ap_ctrl_cosim: the co-simulated top, one input vector and one output vector,
+// because the co-simulation bridge maps a port list by position.
+//
+// ngspice stops ("timestep too small") when a bridged logic edge reaches the
+// channel after a long analog step, and runs through the same edge when the
+// steps just before it are short (design failures, note 19). A look-ahead copy
+// of the sequence, clocked 1 us before the main copy and fed the same
+// comparator line, toggles the last output line, pre, whenever its outputs
+// change. pre drives nothing in the channel; its bridge edge makes the analog
+// steps short for the microsecond before the main copy's change.
 module ap_ctrl_cosim #(
     parameter int SEQUENCE = 0
 ) (
     input  wire  [0:0]  din,
-    output logic [18:0] dout
+    output logic [19:0] dout
 );
 
-    // sequence 0: trim, a window at the chosen code, a comparator ramp
-    // sequence 1: trim, then 8 windows at input phases 45 degrees apart
-    localparam int RESET_TICKS  = 5;
-    localparam int TRIM_TICK    = 20;
-    localparam int FIRST_WINDOW = 5700;
-    localparam int WINDOW_SPAN  = 425;
-    localparam int RAMP_WINDOW  = 6150;
-    localparam int LEAD_TICKS   = 3;
-    localparam int READ_TICK    = 412;
-    localparam int RAMP_TURN    = 32;
-    localparam int RAMP_END     = 96;
-
     logic        clk;
-    logic        rst_n;
-    logic        start;
-    logic        trim;
-    logic        sample;
-    logic        basis;
-    logic        mark;
-    logic        ramp_up;
-    logic        ramp_down;
-    int          tick;
+    logic        clk_early;
+    logic        pre;
+    logic [18:0] main_out;
+    logic [18:0] look_out;
 
-    logic        zero, cal, strobe, busy, done, sign, trim_error;
-    logic [7:0]  code;
-
+    initial begin
+        clk = 1'b0;
+        pre = 1'b0;
+    end
     always #500 clk = ~clk;
 
-    ap_ctrl dut (
-        .clk        (clk),
-        .rst_n      (rst_n),
-        .start      (start),
-        .trim       (trim),
-        .sample     (sample),
-        .cmp        (din[0]),
-        .zero       (zero),
-        .cal        (cal),
-        .strobe     (strobe),
-        .code       (code),
-        .busy       (busy),
-        .done       (done),
-        .sign       (sign),
-        .trim_error (trim_error)
-    );
-
-    // window number and tick within its integration
-    int window_index;
-    int window_tick;
-    always_comb begin
-        window_index = -1;
-        window_tick  = -1;
-        if (SEQUENCE == 1 && tick >= FIRST_WINDOW) begin
-            window_index = (tick - FIRST_WINDOW) / WINDOW_SPAN;
-            window_tick  = (tick - FIRST_WINDOW) % WINDOW_SPAN - LEAD_TICKS;
-            if (window_index > 7) window_index = -1;
-        end
-        if (SEQUENCE == 0 && tick >= RAMP_WINDOW) begin
-            window_index = 0;
-            window_tick  = tick - RAMP_WINDOW - LEAD_TICKS;
-        end
-    end
-
-    // MCU requests
     initial begin
-        clk       = 1'b0;
-        tick      = 0;
-        rst_n     = 1'b0;
-        start     = 1'b0;
-        trim      = 1'b0;
-        sample    = 1'b0;
-        basis     = 1'b1;
-        mark      = 1'b0;
-        ramp_up   = 1'b0;
-        ramp_down = 1'b0;
-    end
-
-    always @(posedge clk) begin
-        tick   <= tick + 1;
-        rst_n  <= tick >= RESET_TICKS;
-        trim   <= tick == TRIM_TICK;
-        start  <= 1'b0;
-        sample <= 1'b0;
-        mark   <= 1'b0;
-
-        if (SEQUENCE == 1) begin
-            if (window_index >= 0 && window_tick == -LEAD_TICKS)
-                start <= 1'b1;
-            if (window_index >= 0 && window_tick >= 0 && window_tick < 400)
-                basis <= (window_tick % 200) < 100;
-            if (window_index >= 0 && window_tick == READ_TICK)
-                mark <= 1'b1;
-        end else begin
-            if (tick == FIRST_WINDOW || tick == RAMP_WINDOW)
-                start <= 1'b1;
-            if (tick == FIRST_WINDOW + READ_TICK + LEAD_TICKS)
-                mark <= 1'b1;
-            if (window_index == 0 && window_tick >= 0 && window_tick < RAMP_END) begin
-                ramp_down <= window_tick < RAMP_TURN;
-                ramp_up   <= window_tick >= RAMP_TURN;
-                sample    <= window_tick >= RAMP_TURN && window_tick[0] == 1'b0;
-            end else begin
-                ramp_down <= 1'b0;
-                ramp_up   <= 1'b0;
-            end
+        clk_early = 1'b0;
+        #499;
+        forever begin
+            clk_early = ~clk_early;
+            #500;
         end
     end
 
-    // Lines that rest high after reset leave inverted and pass a kit inverter
-    // in the deck. The bridge holds every output low until the first accepted
-    // timestep, so the operating point at time zero is then already idle.
-    assign dout = {~zero, ~cal, strobe, ~basis, ~code[7], code[6:0],
-                   done, trim_error, busy, mark, ramp_up, ramp_down, sign};
+    ap_ctrl_seq #(.SEQUENCE(SEQUENCE)) main_seq (.clk(clk),       .din(din), .dout(main_out));
+    ap_ctrl_seq #(.SEQUENCE(SEQUENCE)) look_seq (.clk(clk_early), .din(din), .dout(look_out));
+
+    always @(look_out) pre = ~pre;
+
+    assign dout = {main_out, pre};
 
 endmodule
 

@@ -30,7 +30,7 @@ The table below gives each row of the specification at tt, with the worst of the
 
 | Row | Limit | tt | Worst corner | View | Status |
 |---|---|---|---|---|---|
-| residual_offset | at most 10 mV | not measured | not measured | schematic | pending: trim transient stops at the first reset and strobe edges |
+| residual_offset | at most 10 mV | not measured | not measured | schematic | pending: the trim transient runs the search and stops on a later logic edge, before the comparator ramp |
 | untrimmed_offset (stretch) | reported | not measured | not measured | schematic | from the same trim runs |
 | trim_range | at least 20 mV | 23.6 mV | 22.9 mV at ff_hot | schematic | met |
 | conversion_gain | 0.485 to 0.515 V | 0.5084 V at code 11 | 0.445 V at ff_hot, top code | schematic | met at tt and ss_cold, pending at ff_hot |
@@ -40,8 +40,8 @@ The table below gives each row of the specification at tt, with the worst of the
 | hold_droop (70 C) | at most 10 mV | 0.45 mV | 1.34 mV at ff_hot | schematic | met at tt and ff_hot, ss_cold run stops in its operating point |
 | supply_current | at most 60 nA | 14.8 nA | tt only | schematic | met |
 | input_noise (stretch) | at most 20 uV/rtHz | 51.5 uV/rtHz | 86.6 uV/rtHz at ff_hot | schematic, estimate from .noise | missed (stretch) |
-| function_typical | at most 5% | not measured | tt only | schematic | pending: function transient stops at the first reset and strobe edges |
-| function | at most 5% | not measured | not measured | schematic | pending, as above |
+| function_typical | at most 5% | 1.30% | tt only | schematic | met |
+| function | at most 5% | 1.30% | ss_cold run stops at 2.04 s | schematic | met at tt, pending at ss_cold |
 | model_agreement | at most 5% | not built | not built | model | pending |
 | logic_bench, logic_reset | 0 | not built | not built | logic | pending |
 | flow rows | slack at least 0, no violation | not built | not built | logic | pending |
@@ -69,6 +69,6 @@ Two commands serve a fresh machine:
 | `make` | builds the logic and runs the typical function run, printing the 8 coefficients and the cosine error |
 | `make test` | the project's pytest, then `signoff run` whole on each configuration in signoff/, then the pending list |
 
-The project needs the `signoff` command, which is installed on the machine with ngspice 45, Icarus Verilog and Verilator. Only a last line of SIGNOFF PASS from `signoff run` is signed off. SIGNOFF OPEN means that every failing item stands in signoff/pending, with its reason. `.ci/run` installs what the run uses and calls `make test`.
+The project needs the `signoff` command, which is installed on the machine with ngspice 45 and Verilator; the co-simulated logic is a Verilator image that ngspice's vlnggen script builds. Only a last line of SIGNOFF PASS from `signoff run` is signed off. SIGNOFF OPEN means that every failing item stands in signoff/pending, with its reason. `.ci/run` installs what the run uses and calls `make test`.
 
 While designing, one bench runs at one corner with `signoff sim signoff/channel.toml BENCH --corner tt`.
