@@ -65,7 +65,7 @@ The plan was read by reviewers with no part in it, who worked concrete cases thr
      - A sign read at full scale leaves the comparator's conducting input gates on the outputs and moves the held coefficient by far more than 10 mV in a millisecond.
      - serious
      - The comparator times itself from the strobe edge. Guarded switches connect its input gates to the outputs for a short sample and open before the latch fires.
-     - Hold bench: one full-scale sample after the hold (sample_step_pct); comparator bench (kick_mv, idle_leak_pa).
+     - Sample bench: the hold bench's state, then one full-scale sample (sample_step_pct); comparator bench (kick_mv, idle_leak_pa).
    * - R10
      - An ADC sampling capacitor of 5 pF on each output takes 14% of the coefficient, and no bench applied a load.
      - serious
@@ -75,7 +75,7 @@ The plan was read by reviewers with no part in it, who worked concrete cases thr
      - The drain edges of 2 um sense devices see most of the supply across the oxide and put about 10 pS of slope on each output at ff_hot.
      - serious
      - Sense devices 0.15 um wide. Their drains are folded about 0.15 V below vdda rather than near vcmo, because drains near vcmo starved the sense device on a high output at ff_hot.
-     - Own rows node_current and node_slope (hold bench, ff_hot): 20.3 pA and 81 pS, not met and pending. The core's output branches set most of it.
+     - Own rows node_current and node_slope (hold bench, ff_hot): 22.2 pA and 88.9 pS, not met and pending. The core's output branches set most of it.
    * - R12
      - A clipped PMOS sense half keeps its current, so the common mode settles 33 to 43 mV high at +-0.5 to 0.56 V differential.
      - serious
@@ -90,7 +90,7 @@ The plan was read by reviewers with no part in it, who worked concrete cases thr
      - A 2% sample step alone uses the whole 10 mV hold droop row.
      - serious
      - The hold row judges the millisecond before any sample, and the sample step is judged as its own figure at 2%.
-     - Hold bench (droop_mv, then sample_step_pct).
+     - Hold bench (droop_mv) and sample bench (sample_step_pct), from the same held state; the sample has a bench of its own so that a stop at the strobe cannot void the droop.
    * - R15
      - Extracted trim runs and faults push one whole CI run to about 290 CPU-minutes, past CI's limit on a 2-core machine.
      - serious

@@ -30,18 +30,18 @@ The table below gives each row of the specification at tt, with the worst of the
 
 | Row | Limit | tt | Worst corner | View | Status |
 |---|---|---|---|---|---|
-| residual_offset | at most 10 mV | not measured | not measured | schematic | pending: the trim transient runs the search and stops on a later logic edge, before the comparator ramp |
-| untrimmed_offset (stretch) | reported | not measured | not measured | schematic | from the same trim runs |
+| residual_offset | at most 10 mV | 3.5 mV (sample 5), 2.4 mV (sample 6) | 573 mV at ff_hot, sample 2 | schematic | pending: 4 of 18 runs give a figure, the rest stop |
+| untrimmed_offset (stretch) | reported | 163 and 94 mV (samples 5 and 6) | up to 1,032 mV at tt, sample 1 | schematic | from the same trim runs |
 | trim_range | at least 20 mV | 23.6 mV | 22.9 mV at ff_hot | schematic | met |
-| conversion_gain | 0.485 to 0.515 V | 0.5084 V at code 11 | 0.445 V at ff_hot, top code | schematic | met at tt and ss_cold, pending at ff_hot |
+| conversion_gain | 0.485 to 0.515 V | 0.5072 V at code 11 | ss_cold and ff_hot runs stop at a reset edge | schematic | met at tt, pending at ss_cold and ff_hot |
 | gm_flatness | at most 10% | 2.30% | 3.09% at ss_cold | schematic | met |
 | cm_phase_margin | at least 55 deg | 84.9 deg | 84.9 deg at tt | schematic | met |
 | cm_startup | at most 10 ms | 7.59 ms | 8.23 ms at ff_hot | schematic | met |
-| hold_droop (70 C) | at most 10 mV | 0.45 mV | 1.34 mV at ff_hot | schematic | met at tt and ff_hot, ss_cold run stops in its operating point |
+| hold_droop (70 C) | at most 10 mV | 0.53 mV | 1.46 mV at ff_hot | schematic | met at tt and ff_hot, ss_cold run stops in its operating point |
 | supply_current | at most 60 nA | 14.8 nA | tt only | schematic | met |
 | input_noise (stretch) | at most 20 uV/rtHz | 51.5 uV/rtHz | 86.6 uV/rtHz at ff_hot | schematic, estimate from .noise | missed (stretch) |
 | function_typical | at most 5% | 1.30% | tt only | schematic | met |
-| function | at most 5% | 1.30% | ss_cold run stops at 2.04 s | schematic | met at tt, pending at ss_cold |
+| function | at most 5% | 1.30% | ss_cold and ff_hot runs stop at 2.04 and 2.44 s | schematic | met at tt, pending at ss_cold and ff_hot |
 | model_agreement | at most 5% | not built | not built | model | pending |
 | logic_bench, logic_reset | 0 | not built | not built | logic | pending |
 | flow rows | slack at least 0, no violation | not built | not built | logic | pending |
@@ -51,9 +51,9 @@ The rows below are the project's own, kept from the design review.
 | Row | Limit | tt | Worst corner | View | Status |
 |---|---|---|---|---|---|
 | cm_error_full_swing | at most 10 mV at ss_cold | 10.6 mV | 7.60 mV at ss_cold | schematic | met |
-| sample_step (70 C) | at most 2% | 1.03% | 1.14% at ff_hot | schematic | met at tt and ff_hot, ss_cold run stops in its operating point |
-| node_current | at most 1 pA at ff_hot | 6.9 pA (70 C) | 20.3 pA at ff_hot | schematic | missed, pending |
-| node_slope | at most 1 pS at ff_hot | 27.6 pS (70 C) | 81.3 pS at ff_hot | schematic | missed, pending |
+| sample_step (70 C) | at most 2% | run stops when the comparator fires | ss_cold stops in its operating point | schematic | pending |
+| node_current | at most 1 pA at ff_hot | 8.0 pA (70 C) | 22.2 pA at ff_hot | schematic | missed, pending |
+| node_slope | at most 1 pS at ff_hot | 32.0 pS (70 C) | 88.9 pS at ff_hot | schematic | missed, pending |
 | offset_ladder_step | 0.25 to 1.75 LSB | 1.00 LSB | -4.45 LSB at ff_hot | schematic | met at tt and ss_cold, missed at ff_hot |
 
 ## 3. Output load
