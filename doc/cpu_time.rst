@@ -71,4 +71,4 @@ Each figure below is the user CPU time of one run of ``signoff sim signoff/chann
 2. Whole sign-off run
 =====================
 
-One ``bash .ci/run`` on a clean clone of commit 98fa0ca, with an empty HOME, took 31.8 minutes of wall time and 116 CPU-minutes (user) on this 8-core machine: apt and pip installs, the Verilator images, lint, pytest and ``signoff run signoff/channel.toml``, which ended in SIGNOFF OPEN. The 18 trim runs and the three function runs set it; most trim runs stop before their end (signoff/pending), so a run in which they all complete would take longer. That is under the 200 CPU-minutes of the plan but far over its split: the function run at tt alone takes 18 CPU-minutes against 6, because each comparator decision costs about 900 timepoints of the whole channel. On a 2-core machine this run would take about an hour.
+One ``bash .ci/run`` on a clean clone of commit 98fa0ca, with an empty HOME, took 31.8 minutes of wall time and 116 CPU-minutes (user) on this 8-core machine, and one on commit dc800e1 27.3 minutes and 105 CPU-minutes: apt and pip installs, the Verilator images, lint, pytest and ``signoff run signoff/channel.toml``, which ended in SIGNOFF OPEN. The 18 trim runs and the three function runs set it; most trim runs stop before their end (signoff/pending), so a run in which they all complete would take longer. That is under the 200 CPU-minutes of the plan but far over its split: the function run at tt alone takes 18 CPU-minutes against 6, because each comparator decision costs about 900 timepoints of the whole channel. On a 2-core machine this run would take about an hour.
