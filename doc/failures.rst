@@ -116,7 +116,7 @@ It is not a full cure. The trim bench at tt still stops, now at 6.1155 s, on the
 
 The first whole sign-off run with this top (``bash .ci/run`` on a clean clone) gave a residual in 4 of its 18 trim runs: 3.5 and 2.4 mV at tt (samples 5 and 6), 0.83 mV at ff_hot (sample 6), and 573 mV at ff_hot (sample 2). That sample's untrimmed offset, 636 mV at the output or about 25 mV at the input, lies beyond the trim range at ff_hot (22.9 mV), so the search ended at code 0 and raised trim_error, as the logic intends. Two more runs went through but found no comparator flip on the ramp. Several others stopped at their first comparator decision, 3 us after the strobe, with "cause unrecorded". A copy of one of them (tt, sample 2) ran through that decision and the whole search when the comparator line was cut from its adc_bridge, so the stop came from the bridge watching a bare node, which the comparator's driver switches in picoseconds. With the line given its estimated 200 um of wire in ap_channel and received by a kit buffer, whose output the bridge watched, the same copy ran whole (residual 0.57 mV at code 54, untrimmed 358 mV, comparator offset -0.44 mV). That change was not kept: with it the nominal trim run at tt stopped at 2.44 s and the typical function run at 6.53 s (7.28 s without the comparator's q reset of note 17), where the run without it completes.
 
-The same whole run also stopped the hold bench at ff_hot and tt at the sample strobe that follows the judged millisecond, which voided its droop and node-current figures, and stopped the gain runs at ss_cold and ff_hot at a reset edge, where they ran before this session's changes. The sample strobe now has a bench of its own (sample), from the same held state, so the hold bench prints its droop and node current whatever the strobe does (0.53 mV at tt and 1.46 mV at ff_hot, 70 C). The sample bench itself stops at the strobe at tt and ff_hot.
+The same whole run also stopped the hold bench at ff_hot and tt at the sample strobe that follows the judged millisecond, which voided its droop and node-current figures, and stopped the gain runs at ss_cold and ff_hot at a reset edge, where they ran before the comparator and trim-ladder changes of notes 17 and 20. The sample strobe now has a bench of its own (sample), from the same held state, so the hold bench prints its droop and node current whatever the strobe does (0.53 mV at tt and 1.46 mV at ff_hot, 70 C). The sample bench itself stops at the strobe at tt and ff_hot.
 
 20. Trim ladder polarity opposite to the search
 ===============================================
