@@ -7,7 +7,7 @@ NGSPICE  ?= ngspice
 RTL      := rtl/ap_ctrl.sv rtl/ap_ctrl_seq.sv rtl/ap_ctrl_cosim.sv
 CONFIGS  := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all build rtl lint function test pytest signoff pending clean
+.PHONY: all build rtl lint function crossings test pytest signoff pending clean
 
 all: build function
 
@@ -40,6 +40,10 @@ lint:
 # typical function run: 8 coefficients and the cosine error
 function: rtl
 	signoff sim signoff/channel.toml function --corner tt
+
+# block benches at the corner crossings, once, outside CI
+crossings:
+	signoff run crossings/crossings.toml
 
 test: build lint pytest signoff pending
 
