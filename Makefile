@@ -7,11 +7,11 @@ NGSPICE  ?= ngspice
 RTL      := rtl/ap_ctrl.sv rtl/ap_ctrl_seq.sv rtl/ap_ctrl_cosim.sv
 CONFIGS  := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all build rtl lint function crossings test pytest signoff pending clean
+.PHONY: all build rtl lint function crossings layout plots test pytest signoff pending clean
 
 all: build function
 
-build: rtl
+build: rtl build/gds/ap_core.gds
 
 # co-simulation images, one a bench sequence, built by ngspice's vlnggen
 # script with Verilator. vlnggen names the library after the first .v file,
@@ -40,6 +40,20 @@ lint:
 # typical function run: 8 coefficients and the cosine error
 function: rtl
 	signoff sim signoff/channel.toml function --corner tt
+
+# drawn core; the GDS stays in build/, its picture is committed
+CORE_CELLS := cells/ap_core.spice cells/ap_ota.spice cells/ap_cmfb.spice cells/ap_dac.spice
+
+build/gds/ap_core.gds: layout/ap_core.py $(CORE_CELLS)
+	mkdir -p build/gds
+	KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout -zz -r layout/ap_core.py
+
+layout: build/gds/ap_core.gds
+
+doc/ap_core_layout.png: build/gds/ap_core.gds layout/plot_layout.py
+	$(PYTHON_EXE) layout/plot_layout.py build/gds/ap_core.gds $@
+
+plots: doc/ap_core_layout.png
 
 # block benches at the corner crossings, once, outside CI
 crossings:

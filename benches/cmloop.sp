@@ -69,9 +69,11 @@ bhold      outp   outn   i = 1e-6 * (v(outp) - v(outn) - vdm)
 set num_threads=1
 save outp outn vcmo linep linen
 let worst_pm = 1000
+let swing_pm = 1000
 let worst_error = 0
 let worst_unity = 0
 let level_cm = 0
+let lost = 0
 foreach level 0 0.56 -0.56
   alterparam vdm = $level
   reset
@@ -95,17 +97,35 @@ foreach level 0 0.56 -0.56
   let loop = -(v(linep) + {$first}.return_n)
   let loop_mag = mag(loop)
   let loop_phase = 180 / pi * cph(loop)
+  let unity = 0
+  let phase_at_unity = 1000
   meas ac unity when loop_mag = 1 fall = 1
   meas ac phase_at_unity find loop_phase at = unity
+  if phase_at_unity eq 1000
+    let lost = 1
+  end
   let pm = 180 + phase_at_unity
   echo "level $level: cm $&level_cm mV, unity $&unity Hz, margin $&pm deg"
   if pm < worst_pm
     let worst_pm = pm
     let worst_unity = unity
   end
+  if $level ne 0
+    if pm < swing_pm
+      let swing_pm = pm
+    end
+  end
 end
-echo "phase_margin_deg = $&worst_pm"
-echo "unity_gain_hz = $&worst_unity"
+
+* A level without a unity crossing leaves the margins unprinted, so the rows
+* fail instead of reading a stale measure.
 echo "cm_error_mv = $&worst_error"
+if lost eq 0
+  echo "phase_margin_deg = $&worst_pm"
+  echo "unity_gain_hz = $&worst_unity"
+  echo "phase_margin_full_swing_deg = $&swing_pm"
+else
+  echo "no unity crossing at one level"
+end
 .endc
 .end

@@ -26,7 +26,11 @@ rinp inp_src inp  10k
 rinn inn_src inn  10k
 
 * ---- MCU lines through kit buffers (10 ns edges at the buffer inputs, as from a port pin)
-vzero_in zero_in 0 pwl(0 {vdd_d} 2m {vdd_d} 2.00001m 0 402m 0 402.00001m {vdd_d} 404m {vdd_d} 404.00001m 0)
+* Each edge has a corner 1 us before it, so the steps that reach the edge are
+* short. After a long step the same edge stopped the run at ss_cold and ff_hot.
+vzero_in zero_in 0 pwl(0 {vdd_d} 1.999m {vdd_d} 2m {vdd_d} 2.00001m 0
++                      401.999m 0 402m 0 402.00001m {vdd_d}
++                      403.999m {vdd_d} 404m {vdd_d} 404.00001m 0)
 xbuf_zero zero zero_in vddd vssa sg13g2_buf_1
 xtie_hi logic_hi vddd vssa sg13g2_tiehi
 xtie_lo logic_lo vddd vssa sg13g2_tielo
@@ -55,6 +59,10 @@ xchannel inp inn vcmi outp outn iref logic_hi logic_lo zero logic_lo
 * Output and node currents are picoamps, so the current tolerance sits far
 * below ngspice's default of 1 pA.
 .options abstol=1e-15 chgtol=1e-16
+
+* Without a guess for the reference and vcmo the operating point fails at
+* ss_cold, and the run starts from a channel at 0 V.
+.nodeset v(iref)=0.3 v(xchannel.vcmo)=0.55
 
 .control
 set num_threads=1

@@ -79,14 +79,22 @@ let err_hi = abs(cm_hi)
 let err_lo = abs(cm_lo)
 meas tran settle_hi when err_hi = 0.01 fall = last
 meas tran settle_lo when err_lo = 0.01 fall = last
-let settle_ms = 1000 * settle_hi
-if settle_lo > settle_hi
-  let settle_ms = 1000 * settle_lo
-end
+let settle_top_ms = 1000 * settle_hi
+let settle_bottom_ms = 1000 * settle_lo
+let settle_ms = max(settle_top_ms, settle_bottom_ms)
 let final_hi_mv = 1000 * cm_hi[length(cm_hi) - 1]
 let final_lo_mv = 1000 * cm_lo[length(cm_lo) - 1]
-echo "settle_ms = $&settle_ms"
+echo "settle_top_ms = $&settle_top_ms"
+echo "settle_bottom_ms = $&settle_bottom_ms"
 echo "final_error_hi_mv = $&final_hi_mv"
 echo "final_error_lo_mv = $&final_lo_mv"
+
+* The last fall through 10 mV is only a settling time if the error stays
+* below it to the end of the run.
+if abs(final_hi_mv) < 10 and abs(final_lo_mv) < 10
+  echo "settle_ms = $&settle_ms"
+else
+  echo "common mode not settled at the end of the run"
+end
 .endc
 .end

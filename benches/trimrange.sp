@@ -3,6 +3,7 @@ trimrange: input offset nulled at trim codes 0, 128 and 255
 * trimrange.sp  offset trim range testbench
 * ------------------------------------------------------------------
 .include $ROOT/cells/ap_core.spice
+.include $ROOT/cells/ap_bias.spice
 
 * ------------------------------------------------------------------
 * supplies and reference

@@ -130,16 +130,4 @@ xnysp3     ysp_s2   ys       ysp_s3   vssa   sg13_lv_nmos  w=0.5u   l=0.13u     
 xnysp4     ysp_s3   ys       vssa     vssa   sg13_lv_nmos  w=0.5u   l=0.13u         $ twin of xnnb1
 xpyra      vcmfbp   yrp      vdda     vdda   sg13_lv_pmos  w=1.5u   l=10u    ng=3   $ three quarters of the rising current into vcmfbp
 xpfbp      vcmfbp   vcmfbp   vdda     vdda   sg13_lv_pmos  w=0.5u   l=4u            $ diode, one unit of each 8-unit output source, long enough to stay above 3 UT at ff 70 C
-
-* ---------------------------------------------------------------- estimated wire loads
-cwire_fs   fs     vssa   5f     $ sense drains of both pairs, 50 um
-cwire_fr   fr     vssa   5f
-cwire_ys   ys     vssa   5f     $ to the mirrors on both lines, 50 um
-cwire_yr   yr     vssa   5f
-cwire_dnp  dnp    vssa   5f
-cwire_fbp  vcmfbp vssa   10f    $ runs to both output sources
-cwire_fbn  vcmfbn vssa   10f    $ runs to both steered sinks
-cwire_nb   nb     vssa   5f     $ tail gates of both pairs, 50 um
-cwire_tp   tailp  vssa   2f     $ inside one pair
-cwire_tn   tailn  vssa   2f
 .ends ap_cmfb

@@ -12,8 +12,5 @@ xdac       gain0 gain1 gain2 gain3 code0 code1 code2 code3 code4 code5 code6 cod
 +          sb sa idac vddd vdda vssa  ap_dac
 
 * ---------------------------------------------------------------- wire loads
-cwire_vcmfbp vcmfbp vssa 10f   $ cmfb to the output sources
-cwire_vcmfbn vcmfbn vssa 10f   $ cmfb to the steered sinks
-cwire_sa     sa     vssa 20f   $ ladder to the pair
-cwire_sb     sb     vssa 20f
+* None: the core is drawn, and its extracted netlist carries the wiring.
 .ends ap_core

@@ -237,17 +237,4 @@ xbita0     sa code0 bit0 vssa                 sg13_lv_nmos  w=0.15u l=0.13u
 xbitb0     sb code0_b bit0 vssa               sg13_lv_nmos  w=0.15u l=0.13u
 xterms     sa vssa term vssa                  sg13_lv_nmos  w=0.15u l=0.13u      $ dummy, keeps the leg loads equal
 xtermt     sb vddd term vssa                  sg13_lv_nmos  w=0.15u l=0.13u
-
-* ---------------------------------------------------------------- estimated wire loads
-cidac      idac vssa                          10f                                $ gate line along the divider array, 300 um
-csum       sum vssa                           10f                                $ source bus of the divider array, 300 um
-cmid       ref_mid vssa                       2f                                 $ short
-cgate0     gain0_gate vssa                    2f                                 $ short
-cgate1     gain1_gate vssa                    2f                                 $ short
-cgate2     gain2_gate vssa                    3f                                 $ 60 um
-cgate3     gain3_gate vssa                    5f                                 $ 100 um
-cladder1   ladder1 vssa                       2f                                 $ short
-cladder2   ladder2 vssa                       2f                                 $ short
-cladder3   ladder3 vssa                       2f                                 $ short
-
 .ends ap_dac

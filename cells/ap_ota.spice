@@ -89,16 +89,4 @@ xpsrcp     srcp   vcmfbp vdda   vdda   sg13_lv_pmos  w=4u     l=4u     ng=8    $
 xpcasp     outp   vcp    srcp   vdda   sg13_lv_pmos  w=8u     l=2u             $ wide for a low source-gate voltage, so the sources keep their drain voltage
 xpsrcn     srcn   vcmfbp vdda   vdda   sg13_lv_pmos  w=4u     l=4u     ng=8    $ twin of xpsrcp
 xpcasn     outn   vcp    srcn   vdda   sg13_lv_pmos  w=8u     l=2u             $ twin of xpcasp
-
-* ---------------------------------------------------------------- estimated wire loads
-cwire_sa   sa     vssa   5f     $ pair sources, 50 um
-cwire_sb   sb     vssa   5f
-cwire_da   da     vssa   10f    $ across the 16-unit mirror array, 100 um
-cwire_db   db     vssa   10f
-cwire_sinkp sinkp vssa   5f     $ sink to cascode, 30 um
-cwire_sinkn sinkn vssa   5f
-cwire_srcp srcp   vssa   5f     $ source to cascode, 30 um
-cwire_srcn srcn   vssa   5f
-cwire_cm   cm     vssa   5f     $ return mirror, 50 um
-cwire_cmx  cmx    vssa   5f
 .ends ap_ota

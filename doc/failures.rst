@@ -127,3 +127,8 @@ The first trim run that went through several searches (the copy of note 19) show
 ===============================
 
 A comparator bench copy with vcmo driven through 100 Mohm and 20 fF, as the bias cell drives it in the channel, showed vcmo rising by 0.32 V when the strobe falls (0.03 V with the bench's own 100 kohm and 2 pF). The input gates float while the latch fires, follow the pair's sources up, and are then reset into vcmo with that charge. The common-mode loop and the reset switches share vcmo, so the kick reaches them. Not mended yet: the hold bench's sample_step row includes the effect on the outputs, but the gates need resetting after the pair's sources, or a reset node of their own.
+
+22. Gm curve read from a noisy derivative
+=========================================
+
+The first gm run on the extracted core (``signoff sim signoff/channel.toml gm --corner tt``) gave a flatness of 8.95%, against 3.13% on the schematic. The curve itself had not moved: the point-to-point derivative of the 1 mV sweep scattered by about 2% from point to point, in both views, and the one-sided derivative at +20 mV reached 9%. Tighter tolerances did not remove the scatter (abstol 1e-13 and 1e-14, vntol 1e-9), and abstol 1e-15 stopped the operating point. The bench now sweeps to +-22 mV and takes each point's Gm as the slope over 4 mV centred on it, which gives 2.62% at tt on the extracted core, with the two ends within 0.1% of each other.
