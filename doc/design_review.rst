@@ -59,8 +59,8 @@ The plan was read by reviewers with no part in it, who worked concrete cases thr
    * - R8
      - The residual offset and trim range rows bind the extracted core, but only schematic runs were planned, so a layout slip in the ladder passes every row.
      - serious
-     - The core is drawn and named in the models configuration, and a configuration of kind analog runs DRC, LVS and the trim range row on it.
-     - Planned with the drawn core, with a planted layout fault.
+     - The core is drawn by a short KLayout script (ap_core, 350 devices), and a configuration of its own runs DRC, LVS and the trim range row on the extracted core. The channel configuration names the same layout, so every bench that holds ap_core simulates its extracted netlist.
+     - Core configuration (``signoff run signoff/core.toml``): DRC and LVS clean, trim range 22.84 to 24.40 mV over the three corners on the extracted core. Planted layout fault (segment 1's ladder switches with their drains exchanged): caught, 17.17 mV at ff_hot.
    * - R9
      - A sign read at full scale leaves the comparator's conducting input gates on the outputs and moves the held coefficient by far more than 10 mV in a millisecond.
      - serious
