@@ -100,7 +100,7 @@ In the gain deck at tt the comparator's output NOR latch (q and q_b) came out of
 One attempt replaced every equal-gate stack with a single device chosen for its operating point at tt: the reference units as 0.15/240 um, the short-segment mirrors as single 0.15/0.13 um devices (short for the higher threshold), the common-mode tails as 0.15/1.5 um (0.15/0.13 um tails gave 52.7 mV of common-mode error), the steered sinks as one 1.2/0.13 um device of eight fingers, and the vcn replica's six-stack as one 0.15/0.3 um device. At tt every block bench still passed (gm 1.87 nS and 2.5%, phase margin 84 deg, common-mode error 6.7 mV, start-up 6.4 ms, trim range 23.6 mV, hold droop 0.84 mV at 70 C), supply and gain completed in 22 and 146 CPU-seconds, and the trim transient reached 0.83 s before it stopped. A whole run (signoff run signoff/channel.toml, schematic) then showed ff_hot lost: the common-mode loop had no unity crossing (cm_error 356 mV), start-up did not settle, the gain bench stopped with the outputs at 0 V, and the node current rose to 122 pA. The tail diodes sit at a few millivolts at ff 70 C, as in note 8. The attempt was not kept. A short tail under a separately biased cascode, checked at all three corners, is the next one to try.
 
 19. Bridged logic edges after long analog steps stopped the channel transient
-============================================================================
+=============================================================================
 
 The trim and function transients stopped with "timestep too small" at logic edges (trim at 0.02 to 2.8 s at tt), and the Icarus co-simulation printed "time reversal" errors, which void a run. Copies of the trim deck at tt (schematic, 0.03 to 2.2 s each) located it:
 
@@ -132,3 +132,23 @@ A comparator bench copy with vcmo driven through 100 Mohm and 20 fF, as the bias
 =========================================
 
 The first gm run on the extracted core (``signoff sim signoff/channel.toml gm --corner tt``) gave a flatness of 8.95%, against 3.13% on the schematic. The curve itself had not moved: the point-to-point derivative of the 1 mV sweep scattered by about 2% from point to point, in both views, and the one-sided derivative at +20 mV reached 9%. Tighter tolerances did not remove the scatter (abstol 1e-13 and 1e-14, vntol 1e-9), and abstol 1e-15 stopped the operating point. The bench now sweeps to +-22 mV and takes each point's Gm as the slope over 4 mV centred on it, which gives 2.62% at tt on the extracted core, with the two ends within 0.1% of each other.
+
+23. Commutator latch stalls the operating point at ss
+=====================================================
+
+The hold bench at ss_cold, 70 C, stopped in its operating point with every node at NaN, after gmin and source stepping had failed (``signoff sim signoff/channel.toml hold --corner ss_cold``, extracted core). At ss_cold, 0 C, the same deck printed figures, but its operating point had failed as well and ngspice had fallen back to a supply ramp, which drops the .ic. Its outputs started near 0 V in place of 0.80 and 0.30 V, so the 0.03 mV of droop that it printed means nothing. Copies of the deck at ss, 1.08 V, 70 C located the cause. The bias cell alone converged, and so did the channel with the commutator replaced by two 10 kohm resistors. The commutator alone converged only by source stepping. Its break-before-make pair (two NOR gates that see each other through delay cells) gives Newton no path from zero on ss devices at 1.08 V, although basis sets its state. A guess for the two NOR outputs in the hold state (.nodeset of xchannel.xswitch.straight_x at vdd_d and of xchannel.xswitch.cross_x at 0) let the operating point converge by dynamic gmin stepping at both temperatures. The copies then printed a droop of 0.35 mV at 70 C and 0.14 mV at 0 C, with the outputs starting at 0.80 and 0.30 V. tt and ff_hot converge without the guess. Not mended in the hold bench yet. The sample bench uses the same state, and the supply bench reached its operating point at tt only through the transient fallback (corner crossings run).
+
+24. Common-mode start-up too slow at ff, 1.32 V, 0 C
+====================================================
+
+In the crossings run (``make crossings``, schematic) the output common mode started from vdda settled in 10.2 ms at ff, 1.32 V, 0 C against the 10 ms row, timed from the start of the supply ramp. A copy of that run showed the outputs falling at 68 mV per ms, about 2 nA on 30 pF, with vcmfbn at its ceiling, so the steered sink's largest current sets the time. That current scales with the vbp reference of ap_bias, which sets every current of the common-mode loop. Two attempts in ap_bias, each checked on a copy of the project with ``signoff sim crossings/crossings.toml``:
+
+- vbp from two reference units (2 nA), with the vbn and vcn copies resized to keep their currents: start-up 6.2 ms at ff_cold, but the common-mode error at +-0.56 V rose from 7.6 to 28.0 mV at ss, 1.08 V, 0 C, and fell from 51.0 to 10.9 mV at ff, 1.08 V, 70 C.
+- vbp at 1.5 nA: start-up 7.8 ms at ff_cold, with 16.0 mV of common-mode error at ss, 1.08 V, 0 C and 27.3 mV at ff, 1.08 V, 70 C.
+
+More loop current costs the sense pairs their headroom at ss, 1.08 V, 0 C, so neither change was kept. A slew boost inside ap_cmfb that acts only on a large common-mode error is the next attempt.
+
+25. Gain ladder pass devices conduct with vdda above vddd
+=========================================================
+
+With vdda at 1.32 V and vddd at 1.08 V (analog_high in the crossings run, schematic), the dac bench gave a half current of 1.10 nA at gain code 8 against 2.80 nA at tt, and the gm bench gave 0.74 nS against 1.86 nS. An operating point of the gm deck at that crossing showed each of the three open gain bits returning 0.30 nA into idac. Their pass devices are PMOS with their bulk on vdda and their gate at vddd, and the pull-up device lifts the unit gates to vdda, so the pass device sees 0.24 V of source-gate voltage while it should be off. The 0.9 nA takes nearly half of the 2 nA ladder reference. Not mended yet: the pass gates need a vdda-level drive, or a switch that stays off with its gate 0.24 V below its source.
