@@ -60,15 +60,37 @@ The rows below are the project's own, kept from the design review.
 
 The coefficient is held on two unbuffered 30 pF capacitors, so the MCU's ADC may load each output with at most 0.3 pF and 1 pA at 70 C. A larger sampling capacitor shares away more than 1% of the coefficient, and such an ADC must read through a buffer on the MCU side. The MCU reads the coefficient before it samples the sign, because a sign read shares the held charge with the comparator's input gates (at most 2% at full scale). The gain, hold, supply, trim and function benches carry this load on each output.
 
-## 4. Use
+## 4. Layout
+
+ap_core (the OTA, the common-mode loop and both ladders, 350 devices) is drawn by layout/ap_core.py, a short KLayout script that reads the core's SPICE files and places the kit's PCells in rows: the input pair as an A-B-B-A array with a dummy at each end, the mirror units as two interleaved rows with their copies in the middle and dummies at the ends, the ladder units in rows with dummies, and the rest by kind. Each row has a wiring channel of Metal3 tracks below and above it, joined across rows by Metal4 trunks. The core measures 448 um by 357 um.
+
+![ap_core layout](doc/ap_core_layout.png)
+
+signoff/core.toml runs DRC, LVS and the trim range row on the core alone, and signoff/channel.toml names the same layout, so every channel bench that holds ap_core simulates its extracted netlist (capacitance only).
+
+## 5. Verification
+
+Each configuration carries planted faults, each a patch applied to a copy of the project whose first lines say that it is a deliberate test bug.
+
+| Fault | Configuration | Row that must catch it |
+|---|---|---|
+| Segment 1 of the offset ladder drawn with its two switch drains exchanged (tests/faults/layout_swapped_segment.patch) | core | trim_range on the extracted core |
+| The second device of the pair's series degeneration string takes its gate from ip instead of in (tests/faults/ota_degeneration_gate.patch) | channel | gm_flatness |
+
+The block benches were also run once at the corner crossings that the specification's ranges allow (slow and hot, fast at low supply and hot, fast and cold, passives against transistors, and the two supplies 0.24 V apart both ways). doc/crossings.rst gives every figure, and the misses stand in signoff/pending.
+
+## 6. Use
 
 Two commands serve a fresh machine:
 
 | Command | What it runs |
 |---|---|
-| `make` | builds the logic and runs the typical function run, printing the 8 coefficients and the cosine error |
+| `make` | builds the logic and the core's layout and runs the typical function run, printing the 8 coefficients and the cosine error |
 | `make test` | the project's pytest, then `signoff run` whole on each configuration in signoff/, then the pending list |
+| `make layout` | draws ap_core into build/gds/ap_core.gds (the GDS is never committed) |
+| `make plots` | redraws the committed picture of the core's layout, doc/ap_core_layout.png |
+| `make crossings` | the block benches at the corner crossings, once, outside CI (results in doc/crossings.rst) |
 
-The project needs the `signoff` command, which is installed on the machine with ngspice 45 and Verilator; the co-simulated logic is a Verilator image that ngspice's vlnggen script builds. Only a last line of SIGNOFF PASS from `signoff run` is signed off. SIGNOFF OPEN means that every failing item stands in signoff/pending, with its reason. `.ci/run` installs what the run uses and calls `make test`.
+The project needs the `signoff` command, which is installed on the machine with ngspice 45, Verilator and KLayout; the co-simulated logic is a Verilator image that ngspice's vlnggen script builds. Only a last line of SIGNOFF PASS from `signoff run` is signed off. SIGNOFF OPEN means that every failing item stands in signoff/pending, with its reason. `.ci/run` installs what the run uses and calls `make test`.
 
 While designing, one bench runs at one corner with `signoff sim signoff/channel.toml BENCH --corner tt`.
