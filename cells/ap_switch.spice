@@ -4,20 +4,21 @@
 .subckt ap_switch inp inn vcmi ip in basis cal vddd vssa
 
 * ---------------------------------------------------------------- drive (vddd)
-xinvbasis  basis_b     basis        vddd vssa  sg13g2_inv_1
 xinvcal    cal_b       cal          vddd vssa  sg13g2_inv_1
 
 * break-before-make
-* Each phase waits for the other to have fallen through two gate delays,
-* so inp and inn are never joined while basis changes.
-xnorst     straight_x  basis_b cross_late     vddd vssa  sg13g2_nor2_1
-xnorcr     cross_x     basis   straight_late  vddd vssa  sg13g2_nor2_1
-xdlyst     straight_late straight_x vddd vssa  sg13g2_dlygate4sd3_1
-xdlycr     cross_late  cross_x      vddd vssa  sg13g2_dlygate4sd3_1
-xandst     straight    straight_x cal_b   vddd vssa  sg13g2_and2_1
-xandcr     cross       cross_x    cal_b   vddd vssa  sg13g2_and2_1
-xinvst     straight_b  straight     vddd vssa  sg13g2_inv_1
-xinvcr     cross_b     cross        vddd vssa  sg13g2_inv_1
+* A phase closes only when basis and its delayed copy agree, and opens as soon
+* as basis leaves it, so inp and inn are never joined while basis changes and
+* the gap is one delay cell. The phases are kept free of feedback because a
+* handshake latch between them left Newton without an operating point at ss,
+* 1.08 V.
+xdlybasis  basis_late  basis                    vddd vssa  sg13g2_dlygate4sd3_1
+xandgap    straight_x  basis       basis_late   vddd vssa  sg13g2_and2_1
+xnorgap    cross_x     basis       basis_late   vddd vssa  sg13g2_nor2_1
+xandst     straight    straight_x  cal_b        vddd vssa  sg13g2_and2_1
+xandcr     cross       cross_x     cal_b        vddd vssa  sg13g2_and2_1
+xinvst     straight_b  straight                 vddd vssa  sg13g2_inv_1
+xinvcr     cross_b     cross                    vddd vssa  sg13g2_inv_1
 
 * ---------------------------------------------------------------- straight: inp to ip, inn to in
 * Vicm 0.2 V leaves the NMOS 0.9 V of drive, so it sets the on resistance

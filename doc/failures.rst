@@ -136,7 +136,9 @@ The first gm run on the extracted core (``signoff sim signoff/channel.toml gm --
 23. Commutator latch stalls the operating point at ss
 =====================================================
 
-The hold bench at ss_cold, 70 C, stopped in its operating point with every node at NaN, after gmin and source stepping had failed (``signoff sim signoff/channel.toml hold --corner ss_cold``, extracted core). At ss_cold, 0 C, the same deck printed figures, but its operating point had failed as well and ngspice had fallen back to a supply ramp, which drops the .ic. Its outputs started near 0 V in place of 0.80 and 0.30 V, so the 0.03 mV of droop that it printed means nothing. Copies of the deck at ss, 1.08 V, 70 C located the cause. The bias cell alone converged, and so did the channel with the commutator replaced by two 10 kohm resistors. The commutator alone converged only by source stepping. Its break-before-make pair (two NOR gates that see each other through delay cells) gives Newton no path from zero on ss devices at 1.08 V, although basis sets its state. A guess for the two NOR outputs in the hold state (.nodeset of xchannel.xswitch.straight_x at vdd_d and of xchannel.xswitch.cross_x at 0) let the operating point converge by dynamic gmin stepping at both temperatures. The copies then printed a droop of 0.35 mV at 70 C and 0.14 mV at 0 C, with the outputs starting at 0.80 and 0.30 V. tt and ff_hot converge without the guess. Not mended in the hold bench yet. The sample bench uses the same state, and the supply bench reached its operating point at tt only through the transient fallback (corner crossings run).
+The hold bench at ss_cold, 70 C, stopped in its operating point with every node at NaN, after gmin and source stepping had failed (``signoff sim signoff/channel.toml hold --corner ss_cold``, extracted core). At ss_cold, 0 C, the same deck printed figures, but its operating point had failed as well and ngspice had fallen back to a supply ramp, which drops the .ic. Its outputs started near 0 V in place of 0.80 and 0.30 V, so the 0.03 mV of droop that it printed means nothing. Copies of the deck at ss, 1.08 V, 70 C located the cause. The bias cell alone converged, and so did the channel with the commutator replaced by two 10 kohm resistors. The commutator alone converged only by source stepping. Its break-before-make pair (two NOR gates that see each other through delay cells) gives Newton no path from zero on ss devices at 1.08 V, although basis sets its state. A guess for the two NOR outputs in the hold state (.nodeset of xchannel.xswitch.straight_x at vdd_d and of xchannel.xswitch.cross_x at 0) let the operating point converge by dynamic gmin stepping at both temperatures. The copies then printed a droop of 0.35 mV at 70 C and 0.14 mV at 0 C, with the outputs starting at 0.80 and 0.30 V. tt and ff_hot converge without the guess.
+
+Mended in ap_switch, with no guess in the bench. The two phases no longer see each other: a phase closes only when basis and a copy of it delayed by one kit delay cell agree, and opens as soon as basis leaves it, so every drive node is a plain function of basis and the break-before-make gap is the delay cell. A holding device on the delayed nodes, as the comparator got in note 17, was not used, because forced by basis it would close the new phase before the old one had opened. In a transient of the switch alone (basis through a kit inverter with 10 ns edges, 100 fF on ip and in) the gap between the two NMOS drives at half supply was 0.39 to 0.43 ns at tt, 0.54 to 0.59 ns at ss_cold and 0.32 to 0.35 ns at ff_hot, against 0.45, 0.64 and 0.36 ns with the latch, and the net charge into inp at an edge stayed within 3 aC in both forms. The hold bench at ss_cold then converged by dynamic gmin stepping at both temperatures, with the .ic kept, and printed the droop of the guessed copies, 0.35 mV at 70 C and 0.14 mV at 0 C. At tt and ff_hot it printed 0.47 and 1.17 mV at 70 C, as before, and the ff_hot node current stayed at 17.8 pA (``signoff sim signoff/channel.toml hold --corner ss_cold``, then tt and ff_hot, extracted core with the other cells as in this note). The sample bench at ss_cold, 70 C, now passes its operating point as well and stops at the comparator decision, 3.7 us after the strobe, as at tt and ff_hot (note 19).
 
 24. Common-mode start-up too slow at ff, 1.32 V, 0 C
 ====================================================
@@ -152,3 +154,8 @@ More loop current costs the sense pairs their headroom at ss, 1.08 V, 0 C, so ne
 =========================================================
 
 With vdda at 1.32 V and vddd at 1.08 V (analog_high in the crossings run, schematic), the dac bench gave a half current of 1.10 nA at gain code 8 against 2.80 nA at tt, and the gm bench gave 0.74 nS against 1.86 nS. An operating point of the gm deck at that crossing showed each of the three open gain bits returning 0.30 nA into idac. Their pass devices are PMOS with their bulk on vdda and their gate at vddd, and the pull-up device lifts the unit gates to vdda, so the pass device sees 0.24 V of source-gate voltage while it should be off. The 0.9 nA takes nearly half of the 2 nA ladder reference. Not mended yet: the pass gates need a vdda-level drive, or a switch that stays off with its gate 0.24 V below its source.
+
+26. Supply bench starts from an unpowered analog side
+=====================================================
+
+The supply bench (``signoff sim signoff/channel.toml supply --corner tt``, extracted core) reaches its operating point only through ngspice's transient fallback, after gmin and source stepping have failed. The commutator is not the cause: the operating point failed in the same way with the commutator replaced by two 10 kohm resistors, and converged by dynamic gmin stepping with vdda at 1.2 V from time zero. The deck ramps vdda from 0 V while vddd is already at 1.2 V, so at time zero every analog node is held only by leakage. In a copy of the deck with vddd ramped beside vdda, the operating point converged by dynamic gmin stepping, but the averaged vdda current fell from 15.13 to 14.22 nA. Both runs stayed flat to 0.01 nA over every 5 ms of the 10 to 30 ms window, and idac sat 3 mV higher in the second, so the figure depends on the start through a node that settles over far more than 20 ms. Not mended yet.
