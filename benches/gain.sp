@@ -8,40 +8,50 @@
 .param amplitude = 10m
 
 * ---- supplies and reference
-vdda vdda 0 {vdd}
-vddd vddd 0 {vdd_d}
-vssa vssa 0 0
-vref_supply ref_supply 0 {vdd}
-iref ref_supply iref {iref}
-rref ref_supply iref 100g       $ output resistance of the reference
-cref iref vssa 1p               $ reference pin and its line
+* Every bench source is a Norton equivalent, a current source across its own
+* resistance. A voltage source puts its branch current in the matrix, and
+* with nanoamps through it that current met its tolerance too rarely after a
+* fast edge, so runs stopped with "timestep too small" (design failures,
+* note 29).
+idda         0 vdda {vdd}            $ 1 ohm supplies
+rdda         vdda 0 1
+iddd         0 vddd {vdd_d}
+rddd         vddd 0 1
+rssa         vssa 0 1
+iref_supply  0 ref_supply {vdd}
+rref_supply  ref_supply 0 1
+iref         ref_supply iref {iref}
+rref         ref_supply iref 100g    $ output resistance of the reference
+cref         iref vssa 1p            $ reference pin and its line
 
 * ---- input: +20 mV in the first window, -20 mV in the second, 10 kohm sources
-vcm_src cm_src 0 {vicm}
-vdm_src dm 0 pwl(0 {amplitude} 402.9m {amplitude} 403m {-amplitude})
-binp inp_src 0 v = v(cm_src) + v(dm)
-binn inn_src 0 v = v(cm_src) - v(dm)
-rcm  cm_src  vcmi 10k
-rinp inp_src inp  10k
-rinn inn_src inn  10k
+vdm_src      dm 0 pwl(0 {amplitude} 402.9m {amplitude} 403m {-amplitude})
+icm          0 vcmi {vicm / 1e4}
+rcm          vcmi 0 10k
+binp         0 inp i = ({vicm} + v(dm)) / 1e4
+rinp         inp 0 10k
+binn         0 inn i = ({vicm} - v(dm)) / 1e4
+rinn         inn 0 10k
 
-* ---- MCU lines through kit buffers (10 ns edges at the buffer inputs, as from a port pin)
-* Each edge has a corner 1 us before it, so the steps that reach the edge are
-* short. After a long step the same edge stopped the run at ss_cold and ff_hot.
-vzero_in zero_in 0 pwl(0 {vdd_d} 1.999m {vdd_d} 2m {vdd_d} 2.00001m 0
-+                      401.999m 0 402m 0 402.00001m {vdd_d}
-+                      403.999m {vdd_d} 404m {vdd_d} 404.00001m 0)
-xbuf_zero zero zero_in vddd vssa sg13g2_buf_1
-xtie_hi logic_hi vddd vssa sg13g2_tiehi
-xtie_lo logic_lo vddd vssa sg13g2_tielo
-vgain0 gain0_in 0 0
-vgain1 gain1_in 0 0
-vgain2 gain2_in 0 0
-vgain3 gain3_in 0 {vdd_d}
-xbuf_gain0 gain0 gain0_in vddd vssa sg13g2_buf_1
-xbuf_gain1 gain1 gain1_in vddd vssa sg13g2_buf_1
-xbuf_gain2 gain2 gain2_in vddd vssa sg13g2_buf_1
-xbuf_gain3 gain3 gain3_in vddd vssa sg13g2_buf_1
+* ---- MCU lines through kit buffers (1 kohm port pins, 10 ns edges)
+izero_in     0 zero_in pwl(0 {vdd_d / 1e3} 2m {vdd_d / 1e3} 2.00001m 0 402m 0
++                          402.00001m {vdd_d / 1e3} 404m {vdd_d / 1e3} 404.00001m 0)
+rzero_in     zero_in 0 1k
+xbuf_zero    zero zero_in vddd vssa sg13g2_buf_1
+xtie_hi      logic_hi vddd vssa sg13g2_tiehi
+xtie_lo      logic_lo vddd vssa sg13g2_tielo
+igain0       0 gain0_in 0
+igain1       0 gain1_in 0
+igain2       0 gain2_in 0
+igain3       0 gain3_in {vdd_d / 1e3}
+rgain0       gain0_in 0 1k
+rgain1       gain1_in 0 1k
+rgain2       gain2_in 0 1k
+rgain3       gain3_in 0 1k
+xbuf_gain0   gain0 gain0_in vddd vssa sg13g2_buf_1
+xbuf_gain1   gain1 gain1_in vddd vssa sg13g2_buf_1
+xbuf_gain2   gain2 gain2_in vddd vssa sg13g2_buf_1
+xbuf_gain3   gain3 gain3_in vddd vssa sg13g2_buf_1
 
 * ---- MCU load on each output, 0.3 pF and 1 pA
 cload_p outp vssa 0.3p
@@ -80,10 +90,10 @@ while run_index < runs
   foreach bit 3 2 1 0
     let level = 0
     if remainder >= weight
-      let level = logic_high
+      let level = logic_high / 1000
       let remainder = remainder - weight
     end
-    alter vgain$bit dc = $&level
+    alter igain$bit dc = $&level
     let weight = weight / 2
   end
   tran 10m 804.5m 0 10m
