@@ -159,3 +159,104 @@ With vdda at 1.32 V and vddd at 1.08 V (analog_high in the crossings run, schema
 =====================================================
 
 The supply bench (``signoff sim signoff/channel.toml supply --corner tt``, extracted core) reaches its operating point only through ngspice's transient fallback, after gmin and source stepping have failed. The commutator is not the cause: the operating point failed in the same way with the commutator replaced by two 10 kohm resistors, and converged by dynamic gmin stepping with vdda at 1.2 V from time zero. The deck ramps vdda from 0 V while vddd is already at 1.2 V, so at time zero every analog node is held only by leakage. In a copy of the deck with vddd ramped beside vdda, the operating point converged by dynamic gmin stepping, but the averaged vdda current fell from 15.13 to 14.22 nA. Both runs stayed flat to 0.01 nA over every 5 ms of the 10 to 30 ms window, and idac sat 3 mV higher in the second, so the figure depends on the start through a node that settles over far more than 20 ms. Not mended yet.
+
+27. Offset ladder legs leaked the same at every weight
+======================================================
+
+Note 7 left the 127 to 128 step at -4.45 LSB at ff_hot (dac bench, schematic). An operating point of a copy of the dac deck at codes 127 and 128 put each leg's excess over its channel current at 6.1 pA, of which 3.3 pA was the junction of its 3 um p+ drain to the vdda well and 2.7 pA the gate overlap of that drain, against an LSB of 4.6 pA a leg. Code 128 moves one segment leg to sa and four R-2R legs away from it, and the R-2R inner nodes added 8 pA more to the lower bits, so the step lost about five LSB.
+
+Three attempts were made:
+
+- One device a leg, with every divider unit narrow and long at the same 36 um2 (0.5/72 um and 0.4/90 um, halves and reference included). With 0.4/90 um the step came to 1.20, 1.07 and 0.73 LSB at tt, ss_cold and ff_hot, but the divider was then only about 1.3 times as strong as the gain sources, against 71 times before, so the half current over the gain codes at ss_cold shrank from 2.05 to 3.58 nA down to 2.32 to 3.19 nA, and Is at ff_hot fell by a fifth. With the halves as single wide devices of the same W/L the trim share moved from 20% to between 23 and 31% over the corners, because the narrow units lose strength to the narrow-width effect.
+- Every trim unit on a string of fingers 16 times its strength, each LSB of code[3:0] leaving through one 0.3/1.2 um finger in place of the R-2R ladder, so drain width, and with it the leak, scales with weight; a segment's string is four 1.2 um fingers with the drain width and gate edge of the 15 fingers below it, and the halves have strings of the same density. The dac bench gave 0.86, 1.12 and 0.70 LSB (``signoff sim signoff/channel.toml dac --corner tt``, then ss_cold and ff_hot, schematic), the trim share stayed at 20.0 to 20.1%, and the extracted trim range was 23.86, 24.56 and 23.19 mV with core.toml clean. But the cmloop bench at ff_hot no longer reached its operating point at zero differential, on the schematic as well, so cm_phase_margin had no figure there. With 16 separate fingers on every segment the steps were 0.99, 1.00 and 0.91 LSB, but the extracted core grew by 290 devices and its trimrange run at ff_hot fell back to a transient operating point (3.8 CPU-minutes).
+- The same strings with none under the halves. cmloop at ff_hot converged again (phase margin 85.95 deg), the steps stayed at 0.86, 1.13 and 0.70 LSB, the trim share became 19.0, 18.9 and 20.5% at tt, ss_cold and ff_hot, and the extracted trim range 22.75, 23.35 and 23.66 mV. Two operating points of the extracted trimrange run at ff_hot converged only through the transient fallback, and in the planted layout fault's run one of them failed, so the fault gave no figure and core.toml failed.
+
+None is kept, and the step stays at -4.45 LSB at ff_hot. The string design meets the row at every corner; what it needs is an operating point that converges without help in the cmloop and extracted trimrange decks, for instance by a guess for the string nodes in those decks, or by fewer inner nodes under the halves.
+
+28. Output node current set by the output cascodes
+==================================================
+
+The hold bench gave 22.2 pA of node current at ff_hot against 1 pA, and 88.9 pS of slope against 1 pS (schematic). An operating point of a copy of the deck with the outputs forced to 0.80 and 0.30 V, printing the terminal currents of every device on the outputs, located it. Of the 39.7 pA by which the two outputs' currents differed, the 8/2 um PMOS cascodes gave 18.8 pA (drain junction to the vdda well, which leaks more at the low output, and gate overlap), the 8/4 um NMOS cascodes gave 9.2 pA of gate overlap, because vcn sits at 27 mV at ff_hot and the high output's drain edge sees 0.77 V, and the NMOS cascodes' output conductance gave about 10 pA, because their sources moved 9 mV for 0.5 V at the output. The comparator's sample switches gave 0.35 pA, the reset switches 0.08 pA and the common-mode sense gate on the low output 0.3 pA. Single-device runs at ff, 70 C, 0.65 nA showed that lv NMOS cascodes reach an intrinsic gain of only 20 to 190 there (0.15 to 8 um wide, 1 to 8 um long), against 1,700 to 7,000 for lv PMOS.
+
+Three attempts were made:
+
+- PMOS cascodes of 0.3/4 um, with their gate from a local replica that sits on a weak 0.3/80 um device with the same gate, so srcp and srcn stay 0.10 V (ss_cold) to 0.16 V (ff_hot) below vdda. The PMOS share fell from 18.8 to 0.5 pA, and the node current at ff_hot to 11.5 pA on the schematic and 9.90 pA on the extracted core (39.6 pS, droop 0.65 mV, ``signoff sim signoff/channel.toml hold --corner ff_hot``). gm_flatness stayed met (3.33, 3.10 and 2.08% at tt, ss_cold and ff_hot), start-up took 7.88, 8.87 and 8.01 ms, and with the third form of the string ladder of note 27 the cmloop bench gave 85.7, 88.1 and 86.0 deg with 7.86 mV of common-mode error at ss_cold. With the present ladder, though, the cmloop bench at tt no longer reached its operating point, so it was not kept.
+- NMOS cascodes of 0.3/8 um as well, with their gate from a replica over a weak 0.3/80 um NMOS. At ff_hot the node current fell to 6.0 pA, but a long lv NMOS is nearly as strong as the replica at 0 C, so the sinks sat at 37 mV at ss_cold, 70 C and the node current rose to 13 pA there. Shorter weak devices (0.15 um wide, 0.5 to 2 um long) held the sinks lower still. Not kept.
+- NMOS cascodes of 0.15/16 um, with their gate from a narrow replica over a follower on vcn at the old cascode's density, so the sinks keep 0.15 to 0.17 V at every corner. The node current came to 2.55 pA at ff_hot (10.2 pS), 0.87 pA at tt and 0.20 pA at ss_cold, all at 70 C on the extracted core, with the hold droop at 0.17 mV. The gm bench at ss_cold then lost its output-resistance sweep: the operating point at 0.1 V of held output difference failed in gmin and source stepping and in the transient fallback, also on the schematic, so the gm_flatness row could not be read there. Not kept.
+
+None is kept, and the node current stays at 22.2 pA at ff_hot on the schematic (17.8 pA on the extracted core, note 23). About 18 pA of the difference between the outputs comes from the NMOS side, so the third attempt's cascode with a bias that converges in the gm bench, together with the first attempt, is the next one to try, with every bench's operating point checked at every corner. The comparator's sample switches alone give 0.7 pS of slope at ff_hot, so the 1 pS budget also needs their output-side devices reworked.
+
+29. Channel transients stop at switching events
+===============================================
+
+The gain, sample, trim and function benches stop with "timestep too small" at a reset edge, at a comparator decision or at a bridged logic edge (notes 11, 14, 16, 19). Every figure below is from a copy of a bench deck run on its own (schematic, one ngspice thread) unless a signoff command is named.
+
+The gain run at ss_cold never reached a reset edge. Its operating point failed after gmin and source stepping, so the transient started with every node near 0 V and stopped at 5.8 ms, while vcmo was still rising, with trouble named at iref. A .nodeset on iref and vcmo, as the sample bench already had, lets the operating point converge. At ff_hot the run at code 13 then stopped inside the 10 ns fall of the zero line at 2 ms, while the first stage of its kit buffer switched, with trouble named at vdda#branch. The run at code 8 had passed the same edge.
+
+Breakpoints are not merged here. This ngspice is built with XSPICE, which sets the breakpoint resolution to ten times delmin (1e-10 of the maximum step, 1 ps at 10 ms) rather than 5e-5 of the maximum step. A deck with a 10 ns PWL edge at 2 ms and a 10 ms maximum step placed timepoints at 2.000000, 2.000001, 2.000003, 2.000007 and 2.000010 ms, and one with an edge at 6.1155 s resolved it as well. The delmin option had no effect on the stops.
+
+The stops follow no option. Runs of the first zero edge at each gain code, 0 to 15, stopped at ff_hot at codes 4, 11 and 13 (at 2.0000046, 2.00001 and 2.01066 ms, each on vdda#branch) and at no code at ss_cold. The same run passed or stopped with the length of the transient (12 against 804.5 ms), with a zero-volt source added in series with a block's supply, and with abstol. Code 14 passed at abstol 1e-15 and 1e-14 and stopped at 1e-13, while code 13 stopped at 1e-15 and passed at 1e-14 and 1e-13. With itl4 at 100 a stop stayed at the same time. A PWL corner 1 us before each zero edge let one run through and stopped another at the 2 ms edge.
+
+The gain bench is mended. Its supplies, reference supply, inputs and MCU lines are now Norton equivalents (1 ohm supplies, 10 kohm inputs, 1 kohm port pins), so no voltage source puts a nanoamp branch current into the matrix. With Norton supplies the three ff_hot runs that stopped on vdda#branch ran through. The bench now runs through at every corner, and its schematic runs are faster and smoother from code to code than before. At ss_cold the outputs of codes 8, 10, 11 and 12 divided by 20 plus the code fall evenly from 15.89 to 15.83 mV, where the old deck's runs stepped by 0.9% between codes 8 and 10.
+
+The comparator decision fails only inside the channel. Twelve runs of the sample bench's hold state with one strobe, held differentials from -0.5 to +0.5 V and the trim bench's 10 ms maximum step (tt, 27 C) are the test set of the table below. Each stop came 1.5 to 2.4 us after the strobe, while the sample ramp rose through 0.3 to 0.46 V and before the latch fired, and named iref, or vdda where the supply was a Norton source.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Variant of the 12 runs
+     - Runs that stop
+   * - as the channel is built
+     - 6 (5 at 70 C)
+   * - 10 us maximum step, as in the sample bench
+     - 4
+   * - comparator alone on 30 pF, same strobe and step
+     - 0
+   * - channel with a fast edge elsewhere and no strobe
+     - 0
+   * - comparator fed by its own vcmo source through 100 kohm
+     - 3
+   * - 1 pF reference line on iref
+     - 7
+   * - bias stacks merged into single devices (a test only)
+     - 7
+   * - every equal-gate stack in ap_bias, ap_cmfb, ap_ota and ap_dac merged (a test only)
+     - 6
+   * - pivrel 0.1
+     - 8
+   * - KLU
+     - 12, in the operating point
+   * - Norton supplies
+     - 11
+   * - firing stack with the ramp device at the bottom, so ls_x no longer floats
+     - 3 (3 at 70 C)
+   * - firing stack clocked by strobe and conn_b, with the ramp on the NOR alone
+     - 3
+
+A decision thus stops in about half of the runs whatever the options, and only when the comparator fires within the channel. The bias stacks of note 14 are not the cause. The two firing-stack variants halve the count but do not remove it, so the cell was not changed.
+
+The trim bench was run with Norton sources and with every bridge output on its own 1 Mohm load, driving a 1 mS transconductance into a 1 kohm port pin (tt, nominal, schematic). It stopped at 2.8415 s, 3 us into the seventh decision, with "cause unrecorded", while the ramp crossed the NOR threshold (ramp 0.587 V, conn 0.88 V). With itl4 at 100 it stopped at the same time, and with abstol at 1e-14 at the second decision (0.8265 s). Neither change was kept for the trim and function benches.
+
+Results with the mended gain bench (``signoff sim signoff/channel.toml gain --corner tt``, then ss_cold and ff_hot, extracted core) are in the table below. The sample bench on the extracted core gave 1.03% at tt and 1.13% at ff_hot, and stopped at the strobe at ss_cold (``signoff sim signoff/channel.toml sample``, 70 C).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Best code
+     - Output
+     - CPU-seconds
+   * - tt
+     - 9
+     - 0.5032 V
+     - 108
+   * - ss_cold
+     - 10
+     - 0.4933 V
+     - 191
+   * - ff_hot
+     - 8
+     - 0.4836 V (code 9 gave 0.5345 V and code 10 0.5185 V)
+     - 214
+
+Not mended: the trim and function benches still stop at comparator decisions, and the sample bench at ss_cold. A decision within the channel fails to converge at every step size, and the element that refuses to converge is not yet found.
