@@ -260,3 +260,8 @@ Results with the mended gain bench (``signoff sim signoff/channel.toml gain --co
      - 214
 
 Not mended: the trim and function benches still stop at comparator decisions, and the sample bench at ss_cold. A decision within the channel fails to converge at every step size, and the element that refuses to converge is not yet found.
+
+30. Conversion gain at ff_hot set by the output-node leakage
+============================================================
+
+With the committed core the gain bench at ff_hot (``signoff sim signoff/channel.toml gain --corner ff_hot``, extracted core) reached only 0.4632 V at the top gain code, 15. The hold bench at ff_hot puts 88.9 pS of leakage slope on each output (note 28), which with 30 pF is a time constant of about 0.34 s, so the integrator loses a large share of a 400 ms window, and no gain code is left to make it up. A copy of the project with the narrow output cascodes and the replica cascode bias of note 28 (attempts 1 and 3 together) gave 3.46 pA and 13.9 pS on the outputs at ff_hot (hold bench, extracted core), and the gain bench at ff_hot then met its row with 0.4883 V. In the same copy gm_flatness was met at every corner (2.61%, 2.45% and 2.43%), hold_droop was 0.075 mV at ss_cold and 0.23 mV at ff_hot, cm_startup 7.5, 9.0 and 8.1 ms, trim range 24.4 mV at ss_cold and 22.8 mV at ff_hot, and supply current 17.9 nA at tt. The gain bench lost its operating point at tt and ss_cold, and so did the cmloop bench at ss_cold, whose load copy of the OTA has its pair off, so its replica bias carries no current. Guesses for the outputs and vcmo mended the gain bench at tt but not at ss_cold, and guesses for the replica nodes did not mend the cmloop bench. The change was not kept. A cascode bias that does not depend on the pair's own current is the next attempt.
