@@ -265,3 +265,18 @@ Not mended: the trim and function benches still stop at comparator decisions, an
 ============================================================
 
 With the committed core the gain bench at ff_hot (``signoff sim signoff/channel.toml gain --corner ff_hot``, extracted core) reached only 0.4632 V at the top gain code, 15. The hold bench at ff_hot puts 88.9 pS of leakage slope on each output (note 28), which with 30 pF is a time constant of about 0.34 s, so the integrator loses a large share of a 400 ms window, and no gain code is left to make it up. A copy of the project with the narrow output cascodes and the replica cascode bias of note 28 (attempts 1 and 3 together) gave 3.46 pA and 13.9 pS on the outputs at ff_hot (hold bench, extracted core), and the gain bench at ff_hot then met its row with 0.4883 V. In the same copy gm_flatness was met at every corner (2.61%, 2.45% and 2.43%), hold_droop was 0.075 mV at ss_cold and 0.23 mV at ff_hot, cm_startup 7.5, 9.0 and 8.1 ms, trim range 24.4 mV at ss_cold and 22.8 mV at ff_hot, and supply current 17.9 nA at tt. The gain bench lost its operating point at tt and ss_cold, and so did the cmloop bench at ss_cold, whose load copy of the OTA has its pair off, so its replica bias carries no current. Guesses for the outputs and vcmo mended the gain bench at tt but not at ss_cold, and guesses for the replica nodes did not mend the cmloop bench. The change was not kept. A cascode bias that does not depend on the pair's own current is the next attempt.
+
+31. Gain ladder steered at the unit drains
+==========================================
+
+Note 25 was attacked by leaving every gain unit's gate on idac and steering its drain instead. Each gain bit got one PMOS switch from its units' drains to sum, with its gate on the bit's complement, and one PMOS switch from the same drains to vssa, with its gate on the bit, so an open bit spills its units' current to vssa. No switch then touches idac or a unit gate, and the switch to sum has its source on sum, which sits at most 0.13 V above vddd at analog_high in place of 0.24 V. Single-device operating points (tt, 27 C) gave 0.31 nA through a 0.15/2 um PMOS at 0.24 V of source-gate voltage and 4.8 pA at 0.13 V. An NMOS spill switch was ruled out, because a 0.15/2 um lv NMOS with 1.2 V across it and its gate at 0 V passes 48 pA at tt and 2.9 nA at ff, 70 C.
+
+Three forms were tried:
+
+- Switches of 0.15/10 um. The on switch to sum lost 71 pA of its bit's current through gate tunnelling (1.1 V on 1.5 um2, operating point of a copy of the dac deck at tt, gain code 15), so the half current at gain code 15 fell from 3.52 to 3.33 nA and the gain steps ranged from 1.87 to 6.38% (``signoff sim signoff/channel.toml dac --corner tt --schematic``).
+- The switch to sum 0.15/1 um, the spill switch 0.15/10 um. At analog_high the dac bench gave a half current of 2.79 nA at gain code 8 (1.10 nA before) and the gm bench 1.878 nS and 2.55% (``signoff sim crossings/crossings.toml dac --corner analog_high``, then ``gm``, schematic). At logic_high the dac bench now ran through, with an offset ladder step of 1.05 LSB. At tt the half current was 2.79 nA against 2.80 nA before, with gain steps of 2.81 to 4.85%. The gm bench at ss_cold (extracted core) then fell back to a transient operating point in seven of its output-resistance points, took 5.5 CPU-minutes against 31 CPU-seconds, and gave an output resistance of 0.0044 Tohm against 0.143 Tohm. Copies of that deck's upward sweep converged without help with the spill switch at 0.15/2, 0.15/0.5 and 1/0.13 um, and fell back with 0.15/10 um.
+- The spill switch 0.15/2 um. The dac bench gave 0.995, 0.985 and -4.44 LSB at tt, ss_cold and ff_hot (schematic), 0.916 LSB with a half current of 2.80 nA at analog_high and 1.056 LSB at logic_high. On the extracted core, gm_flatness was 2.51, 2.70 and 3.52% (2.62, 2.84 and 2.52% before) with the output resistance back at 0.143 Tohm at ss_cold, and the trim range 23.63, 24.40 and 22.83 mV, all without a transient operating point. ``signoff run signoff/core.toml`` ended in SIGNOFF PASS. But the gain bench at tt (``signoff sim signoff/channel.toml gain --corner tt``, extracted core) lost its operating point: code 8 reached it only through the transient fallback, and the runs of codes 9 and 10 stopped in it with "timestep too small". An operating point of a copy of that deck at code 8 fell back and settled with both outputs at 0.15 V and sum at 0.88 V. With the spill switch at 0.15/0.5 um the same copy converged directly, with the outputs at 0.60 V and sum at 1.09 V.
+
+In a copy of the project with the spill switch at 0.15/0.5 um, though, the gm bench at ss_cold (extracted core) fell back twice in its Gm sweep and gave 1199% for gm_flatness, and the gain bench at tt again reached its operating point at code 8 only through the transient fallback.
+
+None is kept, because conversion_gain at tt lost its figure with the third form (0.5052 V at code 11 without the change, same command) and gm_flatness at ss_cold with the smaller spill switch. The drain-steered ladder removes the analog_high failure, but the size of the spill switch alone moves the gm and gain decks' operating points from convergent to not (note 14). A guess for the spill drains and sum in those decks, or spill drains held near sum rather than near vssa, is the next attempt.
