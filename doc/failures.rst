@@ -280,3 +280,48 @@ Three forms were tried:
 In a copy of the project with the spill switch at 0.15/0.5 um, though, the gm bench at ss_cold (extracted core) fell back twice in its Gm sweep and gave 1199% for gm_flatness, and the gain bench at tt again reached its operating point at code 8 only through the transient fallback.
 
 None is kept, because conversion_gain at tt lost its figure with the third form (0.5052 V at code 11 without the change, same command) and gm_flatness at ss_cold with the smaller spill switch. The drain-steered ladder removes the analog_high failure, but the size of the spill switch alone moves the gm and gain decks' operating points from convergent to not (note 14). A guess for the spill drains and sum in those decks, or spill drains held near sum rather than near vssa, is the next attempt.
+
+32. Comparator decisions stop the channel transient
+===================================================
+
+The sample, trim and function benches stopped with "timestep too small" 1.5 to 4.5 us after a sample strobe, while the comparator's ramp crossed the threshold of its NOR gate, with iref or vcmi named. Twelve copies of the sample bench with one strobe each, at held differentials from -0.5 to +0.5 V and a 10 ms maximum step, are the test set (schematic, tt at 27 C and ss at 70 C). As built, 8 of 12 stopped at tt and 6 of 12 at ss.
+
+The named node is incidental. With 1e30 ohm probes placed ahead of every comparator node in the netlist, the first probe was named, and with the order reversed the last one was, so every node failed its convergence test at the smallest step. The cause is in the simulator's retry. After a rejected step, ngspice cuts the step by eight and solves again, and its built-in devices restart from voltages predicted from the accepted states, but the kit's compiled PSP devices restart from the last iterate of the failed solve. The steps grow to 0.6 to 0.8 us on the linear ramp, the next step contains the NOR output, the level shifter and the latch switching together, and that solve fails. In the runs that go through, the same failure occurs and the retries recover, while in the others every retry starts further from the solution until the step reaches its minimum.
+
+The runs of the table below located it (counts of 12, tt unless named).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Variant
+     - Runs that stop
+   * - as built
+     - 8, and 6 at ss
+   * - vcmo from an ideal source (a test only)
+     - 1
+   * - vcmo from an ideal source through 1 kohm, through 1 Mohm
+     - 2, 4
+   * - 1 pF or 5 pF on vcmo
+     - 3, 4
+   * - every bias output from an ideal source (a test only)
+     - 0
+   * - iref held by an ideal source
+     - 4, with vcmi named
+   * - itl4 50, with the 0.3 us limiter below
+     - 2, the same two runs
+   * - breakpoints every 100 ns for 6 us after the strobe
+     - 0, at 40 to 118 CPU-seconds a run
+   * - step limiter decaying with 0.15 us
+     - 0, and 5 at ss, where the decision comes after the limiter has decayed
+   * - step limiter decaying with 0.3 us
+     - 2, and 0 at ss
+   * - step limiter decaying with 0.2 us
+     - 0, and 1 at ss
+
+The step limiter is a bench node that senses strobe through a voltage-controlled source and decays through 0.2 ohm into 1 uF from each strobe edge, so the truncation error holds the steps near 50 ns for about 4 us and the decision is never taken in one long step. It loads no circuit, and the sample bench now carries it. The same limiter in the co-simulation boundary stopped a 40 ms copy of the trim deck at 4 us and at 21.5 ms, with its own branch named, where the copy without it ran through, so the trim and function benches do not carry it. A limiter for those benches needs a smaller current scale that does not disturb the power-up.
+
+The kick of note 21 was measured with the comparator alone, holding 0.80 and 0.30 V on 30 pF, with vcmo fed from 0.6 V through 100 Mohm and 40 fF (tt, 27 C). When strobe fell, vcmo rose by 238 mV and then fell to 47 mV below its level, because the gates were reset while the tail still held the pair on and the gates bootstrapped. With the reset released by a NOR of strobe and the ramp, the peak was 156 mV. With the reset released by a NOR of strobe and the tail, so that it waits for the pair's sources to discharge, the peak is 2.3 mV and the dip 63 mV, with the same 19 mV left 0.5 us later, which is the net charge of the full-scale gates. The cell now resets the gates that way. The comparator bench gives trip points of -0.130, +0.067 and -0.126 mV, decision times of 2.79, 4.10 and 2.11 us (3.10 us at ss_cold before) and idle leakage of 0.022, 0.005 and 0.012 pA at tt, ss_cold and ff_hot (``signoff sim signoff/channel.toml comparator --corner tt``, then ss_cold and ff_hot, 29, 29 and 24 CPU-seconds).
+
+With both changes, the sample bench gives 1.033, 0.956 and 1.137% at tt, ss_cold and ff_hot, 70 C (``signoff sim signoff/channel.toml sample --corner ss_cold``, and the same at tt and ff_hot, extracted core, 41, 42 and 34 CPU-seconds). The nominal trim run at tt with the limiter in the boundary stopped at 21.5 ms (``signoff sim signoff/channel.toml trim --corner tt --samples 0``, extracted core). Without the limiter and with the gate reset above, the same run had not stopped after 26 CPU-minutes and was ended there without figures. Not mended: the trim and function benches still meet the failed retry at every decision and every bridged edge, and a decision still costs about 600 timepoints.
+
+The comparator change and the sample bench's step limiter were not kept. On a copy of the project with both, the sample bench met its row at ss_cold (0.956% at 70 C, extracted core) and the hold bench was unchanged at every corner (0.47, 0.35 and 1.17 mV of droop at 70 C at tt, ss_cold and ff_hot), but the gain bench lost its operating point at tt and ss_cold (``signoff sim signoff/channel.toml gain --corner tt``, extracted core), and conversion_gain is met at tt without the change.

@@ -26,35 +26,38 @@ AnalogProjector is a hard macro for a microcontroller that monitors rotating mac
 
 ## 2. Results
 
-The table below gives each row of the specification at tt, with the worst of the three corners beside it. Every figure comes from the schematic (no layout is extracted yet) and from the run `signoff run signoff/channel.toml` on the committed sources, the same run that `make test` makes. A row that is not met, or not measured, stands in signoff/pending with its reason.
+The tables below give each row at each corner. Every figure comes from one whole sign-off run, `bash .ci/run` on a clean clone of commit 654e5f4 (`signoff run signoff/channel.toml`, the run that `make test` makes), unless the row says otherwise. Benches that hold ap_core simulate its extracted netlist (view "extracted"), and the other blocks are simulated from their SPICE netlists. A row that is not met, or not measured, stands in signoff/pending with its reason, and that run ended in SIGNOFF FAIL only because function_typical timed out on the extracted core, which now stands there too.
 
-| Row | Limit | tt | Worst corner | View | Status |
-|---|---|---|---|---|---|
-| residual_offset | at most 10 mV | 3.5 mV (sample 5), 2.4 mV (sample 6) | 573 mV at ff_hot, sample 2 | schematic | pending: 4 of 18 runs give a figure, the rest stop |
-| untrimmed_offset (stretch) | reported | 163 and 94 mV (samples 5 and 6) | up to 1,032 mV at tt, sample 1 | schematic | from the same trim runs |
-| trim_range | at least 20 mV | 23.6 mV | 22.9 mV at ff_hot | schematic | met |
-| conversion_gain | 0.485 to 0.515 V | 0.5072 V at code 11 | ss_cold and ff_hot runs stop at a reset edge | schematic | met at tt, pending at ss_cold and ff_hot |
-| gm_flatness | at most 10% | 2.30% | 3.09% at ss_cold | schematic | met |
-| cm_phase_margin | at least 55 deg | 84.9 deg | 84.9 deg at tt | schematic | met |
-| cm_startup | at most 10 ms | 7.59 ms | 8.23 ms at ff_hot | schematic | met |
-| hold_droop (70 C) | at most 10 mV | 0.53 mV | 1.46 mV at ff_hot | schematic | met at tt and ff_hot, ss_cold run stops in its operating point |
-| supply_current | at most 60 nA | 14.8 nA | tt only | schematic | met |
-| input_noise (stretch) | at most 20 uV/rtHz | 51.5 uV/rtHz | 86.6 uV/rtHz at ff_hot | schematic, estimate from .noise | missed (stretch) |
-| function_typical | at most 5% | 1.30% | tt only | schematic | met |
-| function | at most 5% | 1.30% | ss_cold and ff_hot runs stop at 2.04 and 2.44 s | schematic | met at tt, pending at ss_cold and ff_hot |
-| model_agreement | at most 5% | not built | not built | model | pending |
-| logic_bench, logic_reset | 0 | not built | not built | logic | pending |
-| flow rows | slack at least 0, no violation | not built | not built | logic | pending |
+| Row | Limit | tt | ss_cold | ff_hot | View | Status |
+|---|---|---|---|---|---|---|
+| residual_offset (6 samples a corner) | at most 10 mV | 2.63, 2.48, 0.77 mV (samples 1, 3, 6); samples 2 and 5 beyond the trim range (14.3 and 387 mV, trim_error); sample 4 stops | every run loses its operating point | 1.95, 2.93 mV (samples 1, 3); samples 4, 5, 6 end with trim_error (461, 681, 91.6 mV); sample 2 finds no flip | extracted | pending |
+| untrimmed_offset (stretch) | reported | 96 to 732 mV at the output (samples 1 to 6) | none | 265 to 712 mV at the output | extracted | 2 to 3 samples a corner lie beyond the trim range |
+| trim_range | at least 20 mV | 23.63 mV | 24.40 mV | 22.84 mV | extracted | met, also in `signoff run signoff/core.toml` |
+| conversion_gain | 0.485 to 0.515 V | 0.5052 V at code 11 | operating point lost | 0.4632 V at the top code 15 | extracted | met at tt, pending |
+| gm_flatness | at most 10% | 2.62% | 2.84% | 2.52% | extracted | met |
+| cm_phase_margin | at least 55 deg | 85.7 deg | 88.0 deg | 86.1 deg | schematic blocks (the loop is broken inside the core) | met |
+| cm_startup | at most 10 ms | 7.55 ms | 7.65 ms | 8.79 ms | extracted | met |
+| hold_droop (70 C) | at most 10 mV | 0.47 mV | 0.35 mV | 1.17 mV | extracted | met |
+| supply_current | at most 60 nA | 15.1 nA | judged at tt | judged at tt | extracted | met (operating point through ngspice's transient fallback) |
+| input_noise (stretch) | at most 20 uV/rtHz | 51.3 uV/rtHz | 59.0 uV/rtHz | 88.5 uV/rtHz | extracted, estimate from .noise | missed (stretch) |
+| function_typical | at most 5% | 1.30% on the schematic (earlier run); the extracted run timed out | judged at tt | judged at tt | schematic | pending |
+| function | at most 5% | as function_typical | operating point lost | timed out | extracted | pending |
+| model_agreement | at most 5% | not built | not built | not built | model | pending |
+| logic_bench, logic_reset | 0 | not built | no corners | no corners | logic | pending |
+| flow rows | slack at least 0, no violation | not built | no corners | no corners | logic | pending |
 
 The rows below are the project's own, kept from the design review.
 
-| Row | Limit | tt | Worst corner | View | Status |
-|---|---|---|---|---|---|
-| cm_error_full_swing | at most 10 mV at ss_cold | 10.6 mV | 7.60 mV at ss_cold | schematic | met |
-| sample_step (70 C) | at most 2% | run stops when the comparator fires | ss_cold stops in its operating point | schematic | pending |
-| node_current | at most 1 pA at ff_hot | 8.0 pA (70 C) | 22.2 pA at ff_hot | schematic | missed, pending |
-| node_slope | at most 1 pS at ff_hot | 32.0 pS (70 C) | 88.9 pS at ff_hot | schematic | missed, pending |
-| offset_ladder_step | 0.25 to 1.75 LSB | 1.00 LSB | -4.45 LSB at ff_hot | schematic | met at tt and ss_cold, missed at ff_hot |
+| Row | Limit | tt | ss_cold | ff_hot | View | Status |
+|---|---|---|---|---|---|---|
+| cm_error_full_swing | at most 10 mV at ss_cold | 10.6 mV (not judged) | 7.60 mV | 29.7 mV (not judged) | schematic blocks | met |
+| cm_phase_margin_full_swing | at least 55 deg at ss_cold | 90.4 deg (not judged) | 90.6 deg | 93.2 deg (not judged) | schematic blocks | met |
+| sample_step (70 C) | at most 2% | 1.03% | stops at the comparator decision | 1.14% | extracted | pending at ss_cold |
+| node_current | at most 1 pA at ff_hot | 7.20 pA (70 C, not judged) | 5.35 pA (70 C, not judged) | 17.8 pA | extracted | missed, pending |
+| node_slope | at most 1 pS at ff_hot | 28.8 pS (not judged) | 21.4 pS (not judged) | 71.2 pS | extracted | missed, pending |
+| offset_ladder_step | 0.25 to 1.75 LSB | 1.00 LSB | 0.98 LSB | -4.45 LSB | schematic (dac bench) | missed at ff_hot, pending |
+
+"Not judged" marks a figure that the bench prints at a corner where its row is not set. The corner crossings, run once outside CI, are in doc/crossings.rst.
 
 ## 3. Output load
 
