@@ -71,4 +71,10 @@ Each figure below is the user CPU time of one run of ``signoff sim signoff/chann
 2. Whole sign-off run
 =====================
 
-One ``bash .ci/run`` on a clean clone of commit 98fa0ca, with an empty HOME, took 31.8 minutes of wall time and 116 CPU-minutes (user) on this 8-core machine, and one on commit dc800e1 27.3 minutes and 105 CPU-minutes: apt and pip installs, the Verilator images, lint, pytest and ``signoff run signoff/channel.toml``, which ended in SIGNOFF OPEN. The 18 trim runs and the three function runs set it; most trim runs stop before their end (signoff/pending), so a run in which they all complete would take longer. That is under the 200 CPU-minutes of the plan but far over its split: the function run at tt alone takes 18 CPU-minutes against 6, because each comparator decision costs about 900 timepoints of the whole channel. On a 2-core machine this run would take about an hour.
+One ``bash .ci/run`` on a clean clone of commit 654e5f4, with an empty HOME, took 59.6 minutes of wall time and 220 CPU-minutes (user) on this 8-core machine, while up to three other simulations shared the cores. It ran the apt and pip installs, the Verilator images, the core's layout, lint, pytest and ``signoff run signoff/channel.toml``, which ended in SIGNOFF FAIL because function_typical had no figure, so the loop stopped before signoff/core.toml. That run is over the 200 CPU-minutes of the plan. The benches that hold ap_core now simulate its extracted netlist, and the long runs set the total:
+
+- The 18 trim runs, six samples at each corner. Runs still going at 6.8 CPU-minutes were seen on the process list, against the plan's 5 for one extracted trim run. Nine of them reached the read, and the ss_cold runs stopped in their operating point at once.
+- The three function runs. The runs at tt and ff_hot were stopped by their 30-minute time-out after more than 21 CPU-minutes each, against the plan's 6.
+- The planted gm fault, three gm runs of about 25 CPU-seconds each.
+
+On a 2-core machine this run would take about two hours, so it does not fit CI's 120 minutes (signoff/pending, ci-cpu-budget). Earlier whole runs on the schematic took 116 CPU-minutes (commit 98fa0ca) and 105 CPU-minutes (commit dc800e1). signoff/core.toml alone takes about 3.6 CPU-minutes (DRC, LVS, the trim range at three corners and the planted layout fault).
