@@ -30,7 +30,7 @@ The plan was read by reviewers with no part in it, who worked concrete cases thr
      - Started from the top rail with only the PMOS sources steered, the outputs fall on the 0.19 nA mirror sink alone and take about 100 ms to settle.
      - serious
      - The common-mode loop also steers a share of the NMOS sinks (vcmfbn), so each output is pulled either way by at least 5 nA. Loop unity gain near 100 Hz.
-     - Startup bench from each rail (cm_startup), cmloop bench with the real gate loads (cm_phase_margin).
+     - Startup bench from each rail (cm_startup): 7.55, 7.65 and 8.79 ms at tt, ss_cold and ff_hot in the whole sign-off run on commit 654e5f4 (extracted core). At the crossings (corner crossings record, schematic) it settles in time at ss 70 C and ff 1.08 V 70 C, and misses at ff 1.32 V 0 C (10.2 ms, pending). Cmloop bench with the real gate loads (cm_phase_margin).
    * - R3
      - A 40 um2 comparator input gate on an output draws 9 pA at ff_hot, which drains a full window by 23%.
      - serious
@@ -55,7 +55,7 @@ The plan was read by reviewers with no part in it, who worked concrete cases thr
      - At ss_cold a PMOS common-mode sense gate at 0.80 V needs its source above the 1.08 V supply, so the upper output goes unsensed and the loop lifts both outputs.
      - serious
      - Planned as complementary NMOS and PMOS difference pairs. A PMOS pair has no room for degeneration at 1.08 V and shifts the common mode by itself at full swing, so ap_cmfb senses with diode-degenerated NMOS pairs whose other gates sit on vcmo, which keeps a pair conducting at every output level.
-     - Own row cm_error_full_swing: 7.6 mV at ss_cold (cmloop bench, schematic). Phase margin at +-0.56 V is part of cm_phase_margin.
+     - Own rows cm_error_full_swing (7.60 mV at ss_cold) and cm_phase_margin_full_swing (90.6 deg at ss_cold), cmloop bench at +0.56 and -0.56 V differential, whole sign-off run on commit 654e5f4.
    * - R8
      - The residual offset and trim range rows bind the extracted core, but only schematic runs were planned, so a layout slip in the ladder passes every row.
      - serious
@@ -75,12 +75,12 @@ The plan was read by reviewers with no part in it, who worked concrete cases thr
      - The drain edges of 2 um sense devices see most of the supply across the oxide and put about 10 pS of slope on each output at ff_hot.
      - serious
      - Sense devices 0.15 um wide. Their drains are folded about 0.15 V below vdda rather than near vcmo, because drains near vcmo starved the sense device on a high output at ff_hot.
-     - Own rows node_current and node_slope (hold bench, ff_hot): 22.2 pA and 88.9 pS, not met and pending. The core's output branches set most of it.
+     - Own rows node_current and node_slope (hold bench, ff_hot): 17.8 pA and 71.2 pS on the extracted core, not met and pending after three recorded attempts. The output cascodes set most of it.
    * - R12
      - A clipped PMOS sense half keeps its current, so the common mode settles 33 to 43 mV high at +-0.5 to 0.56 V differential.
      - serious
      - With NMOS-only sense pairs there is no clipped PMOS half. Twelve-segment tails keep the tail drain dependence near 3%.
-     - Own row cm_error_full_swing at ss_cold (7.6 mV, cmloop bench, schematic).
+     - Own row cm_error_full_swing at ss_cold (7.60 mV, cmloop bench, whole sign-off run on commit 654e5f4). At the crossings it reaches 51.0 mV at ff 1.08 V 70 C (pending).
    * - R13
      - Without vcmo at its ports, the comparator's switches can be guarded only at a rail and leak 157 pA at ff_hot.
      - serious
@@ -95,7 +95,7 @@ The plan was read by reviewers with no part in it, who worked concrete cases thr
      - Extracted trim runs and faults push one whole CI run to about 290 CPU-minutes, past CI's limit on a 2-core machine.
      - serious
      - One CI run stays under 200 CPU-minutes. Trim at most 4 CPU-minutes (5 extracted), function 6, other benches 1.5, fault benches 1.
-     - CPU time of each bench recorded in the CPU time record.
+     - CPU time record: one whole CI run on a clean clone took 220 CPU-minutes with the extracted core, over the budget (pending).
    * - R16
      - Without a logic supply at its ports, the DAC's 12 local inverters would run on vdda and draw 24 to 120 nA with the supplies apart.
      - minor
