@@ -73,7 +73,7 @@ Each figure below is the user CPU time of one run of ``signoff sim signoff/chann
 
 One ``bash .ci/run`` on a clean clone of commit 654e5f4, with an empty HOME, took 59.6 minutes of wall time and 220 CPU-minutes (user) on this 8-core machine, while up to three other simulations shared the cores. It ran the apt and pip installs, the Verilator images, the core's layout, lint, pytest and ``signoff run signoff/channel.toml``, which ended in SIGNOFF FAIL because function_typical had no figure, so the loop stopped before signoff/core.toml. That run is over the 200 CPU-minutes of the plan. The benches that hold ap_core now simulate its extracted netlist, and the long runs set the total:
 
-- The 18 trim runs, six samples at each corner. Runs still going at 6.8 CPU-minutes were seen on the process list, against the plan's 5 for one extracted trim run. Nine of them reached the read, and the ss_cold runs stopped in their operating point at once.
+- The 18 trim runs, six samples at each corner. Runs still going at 6.8 CPU-minutes were seen on the process list, and in a second whole run on commit fe530a2 the six tt runs were still going at 10 CPU-minutes, against the plan's 5 for one extracted trim run. Nine of them reached the read, and the ss_cold runs stopped in their operating point at once.
 - The three function runs. The runs at tt and ff_hot were stopped by their 30-minute time-out after more than 21 CPU-minutes each, against the plan's 6.
 - The planted gm fault, three gm runs of about 25 CPU-seconds each.
 
