@@ -78,3 +78,5 @@ One ``bash .ci/run`` on a clean clone of commit 654e5f4, with an empty HOME, too
 - The planted gm fault, three gm runs of about 25 CPU-seconds each.
 
 On a 2-core machine this run would take about two hours, so it does not fit CI's 120 minutes (signoff/pending, ci-cpu-budget). Earlier whole runs on the schematic took 116 CPU-minutes (commit 98fa0ca) and 105 CPU-minutes (commit dc800e1). signoff/core.toml alone takes about 3.6 CPU-minutes (DRC, LVS, the trim range at three corners and the planted layout fault).
+
+The second whole run, ``bash .ci/run`` on a clean clone of commit fe530a2 with an empty HOME and no other simulations on the machine, took 49.7 minutes of wall time and 214 CPU-minutes (user), and ended in SIGNOFF OPEN for the channel and SIGNOFF PASS for the core. Its function runs at tt and ff_hot again reached their 30-minute time-out, after about 29 CPU-minutes each.

@@ -26,7 +26,7 @@ AnalogProjector is a hard macro for a microcontroller that monitors rotating mac
 
 ## 2. Results
 
-The tables below give each row at each corner. Every figure comes from one whole sign-off run, `bash .ci/run` on a clean clone of commit 654e5f4 (`signoff run signoff/channel.toml`, the run that `make test` makes), unless the row says otherwise. Benches that hold ap_core simulate its extracted netlist (view "extracted"), and the other blocks are simulated from their SPICE netlists. A row that is not met, or not measured, stands in signoff/pending with its reason, and that run ended in SIGNOFF FAIL only because function_typical timed out on the extracted core, which now stands there too.
+The tables below give each row at each corner. Every figure comes from one whole sign-off run, `bash .ci/run` on a clean clone of commit 654e5f4 (`signoff run signoff/channel.toml`, the run that `make test` makes), unless the row says otherwise. Benches that hold ap_core simulate its extracted netlist (view "extracted"), and the other blocks are simulated from their SPICE netlists. A row that is not met, or not measured, stands in signoff/pending with its reason. That run ended in SIGNOFF FAIL only because function_typical timed out on the extracted core, which now stands there too, and the next whole run (`bash .ci/run` on a clean clone of commit fe530a2) ended in SIGNOFF OPEN for signoff/channel.toml and SIGNOFF PASS for signoff/core.toml.
 
 | Row | Limit | tt | ss_cold | ff_hot | View | Status |
 |---|---|---|---|---|---|---|
