@@ -40,7 +40,7 @@ The tables below give each row at each corner. Every figure comes from one whole
 | hold_droop (70 C) | at most 10 mV | 0.47 mV | 0.35 mV | 1.17 mV | extracted | met |
 | supply_current | at most 60 nA | 15.1 nA | judged at tt | judged at tt | extracted | met (operating point through ngspice's transient fallback) |
 | input_noise (stretch) | at most 20 uV/rtHz | 51.3 uV/rtHz | 59.0 uV/rtHz | 88.5 uV/rtHz | extracted, estimate from .noise | missed (stretch) |
-| function_typical | at most 5% | 1.30% on the schematic (earlier run); the extracted run timed out | judged at tt | judged at tt | schematic | pending |
+| function_typical | at most 5% | 1.30% on the schematic (`signoff sim signoff/channel.toml function --corner tt`, design failures, note 19); the extracted run timed out | judged at tt | judged at tt | schematic | pending |
 | function | at most 5% | as function_typical | operating point lost | timed out | extracted | pending |
 | model_agreement | at most 5% | not built | not built | not built | model | pending |
 | logic_bench, logic_reset | 0 | not built | no corners | no corners | logic | pending |
