@@ -14,9 +14,7 @@ vdda vdda 0 {vdd}
 vddd vddd 0 {vdd_d}
 vssa vssa 0 0
 vref_supply ref_supply 0 {vdd}
-iref ref_supply iref {iref}
-rref ref_supply iref 100g       $ output resistance of the reference
-cref iref vssa 1p               $ reference pin and its line
+.include $ROOT/benches/reference.spice
 
 * ---- input: 20 mV differential sinusoid, 10 kohm sources
 bcm  cm_src  0 v = {vicm}
@@ -30,11 +28,8 @@ rinn inn_src inn  10k
 xtie_hi gain_hi vddd vssa sg13g2_tiehi
 xtie_lo gain_lo vddd vssa sg13g2_tielo
 
-* ---- MCU load on each output, 0.3 pF and 1 pA
-cload_p outp vssa 0.3p
-cload_n outn vssa 0.3p
-iload_p outp vssa 1p
-iload_n outn vssa 1p
+* ---- MCU load on each output
+.include $ROOT/benches/mcu_load.spice
 
 * ---- channel and logic
 xchannel inp inn vcmi outp outn iref basis cal zero strobe

@@ -11,9 +11,7 @@ vdda vdda 0 pwl(0 0 100u {vdd})
 vddd vddd 0 {vdd_d}
 vssa vssa 0 0
 vref_supply ref_supply 0 {vdd}
-iref ref_supply iref {iref}
-rref ref_supply iref 100g       $ output resistance of the reference
-cref iref vssa 1p               $ reference pin and its line
+.include $ROOT/benches/reference.spice
 
 * ---- input: 20 mV DC differential, 10 kohm sources
 binp inp_src 0 v = {vicm} + 10m
@@ -29,11 +27,8 @@ xbuf_zero zero zero_in vddd vssa sg13g2_buf_1
 xtie_hi logic_hi vddd vssa sg13g2_tiehi
 xtie_lo logic_lo vddd vssa sg13g2_tielo
 
-* ---- MCU load on each output, 0.3 pF and 1 pA
-cload_p outp vssa 0.3p
-cload_n outn vssa 0.3p
-iload_p outp vssa 1p
-iload_n outn vssa 1p
+* ---- MCU load on each output
+.include $ROOT/benches/mcu_load.spice
 
 * ---- channel: basis straight, cal and strobe low, gain 8, offset code 128
 xchannel inp inn vcmi outp outn iref logic_hi logic_lo zero logic_lo
