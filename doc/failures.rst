@@ -325,3 +325,29 @@ The kick of note 21 was measured with the comparator alone, holding 0.80 and 0.3
 With both changes, the sample bench gives 1.033, 0.956 and 1.137% at tt, ss_cold and ff_hot, 70 C (``signoff sim signoff/channel.toml sample --corner ss_cold``, and the same at tt and ff_hot, extracted core, 41, 42 and 34 CPU-seconds). The nominal trim run at tt with the limiter in the boundary stopped at 21.5 ms (``signoff sim signoff/channel.toml trim --corner tt --samples 0``, extracted core). Without the limiter and with the gate reset above, the same run had not stopped after 26 CPU-minutes and was ended there without figures. Not mended: the trim and function benches still meet the failed retry at every decision and every bridged edge, and a decision still costs about 600 timepoints.
 
 The comparator change and the sample bench's step limiter were not kept. On a copy of the project with both, the sample bench met its row at ss_cold (0.956% at 70 C, extracted core) and the hold bench was unchanged at every corner (0.47, 0.35 and 1.17 mV of droop at 70 C at tt, ss_cold and ff_hot), but the gain bench lost its operating point at tt and ss_cold (``signoff sim signoff/channel.toml gain --corner tt``, extracted core), and conversion_gain is met at tt without the change.
+
+33. Class-AB output steering with a dead zone for the sinks
+===========================================================
+
+The offset of the core was shared out by device group on scratch copies with mm_ok=0 outside each group (``signoff sim signoff/channel.toml gm --corner tt --schematic --samples 20 -j 2``): steered sinks 34.4 mV, steered sources 4.68 mV, mirror return 4.19 mV and output cascodes 0.21 mV, against 27.7 mV for the whole core (offset budget, section 2). An operating point of the gm deck also showed that the long mirror diodes sit at 62 mV at tt and 14 mV at ff_hot, out of saturation, so at ff_hot each output unit carries 0.64 nA against 0.22 nA in a diode unit, and with the steered sink each NMOS output branch carries 1.5 nA there. That branch current sets the output resistance of 12.6 Gohm at ff_hot (gm bench, schematic).
+
+The first attempt let the common-mode loop steer only a small part of the branch at balance:
+
+- mirror diodes, 16:1 units and return copies of 0.5/60 um (30 um2);
+- each output source fed three quarters of (ia + ib)/32 through three 0.5/20 um PMOS units from an 8-unit diode, so the loop always supplies the last quarter (about 45 pA) through the steered sources;
+- steered sources of six 0.3/1 um units on a 0.3/1 um vcmfbp diode, which in ap_cmfb took ys less the whole of yr;
+- the vcmfbn diode took yr less nine eighths of ys, so the steered sinks stay off until the common mode is several millivolts high.
+
+The gm bench held each output at vcmo, which opens the common-mode loop, so the steered currents followed the sense pairs' mismatch and one sample read 242 mV. The bench was changed to hold only the difference of the outputs, through a 0 V source with 1 Mohm in series; a bare source between the outputs lost the operating point at tt. With that bench the offset sigma was 6.5 mV over 19 of 20 samples (one lost its operating point), and the groups alone gave steered sinks 0.90 mV (16 of 20 samples converged), steered sources 1.72 mV (18 of 20), mirror return 1.74 mV (20 of 20) and mirror units 2.41 mV (18 of 20), about 3.6 mV together. The gap to 6.5 mV comes from the common-mode loop's own mismatch: its 0.5/0.13 um four-segment mirrors have about 0.26 um2 of gate, roughly 20% of current sigma, so in some samples the sinks conduct at balance and their poor matching returns. The output resistance at tt rose from 0.083 to 0.156 Tohm. The cmloop bench at tt gave 88.5 deg at 59 Hz (252 Hz before) and 6.6 mV of common-mode error at full swing. The startup bench gave 10.66 ms at tt and 11.77 ms at ss_cold from vssa (8.92 and 10.96 ms from vdda), and at ff_hot the common mode started from vdda did not settle within 10 mV. With the loop steering on the source side alone, its gain fell fourfold, and above balance only the 45 pA difference pulls the outputs down until the sinks leave their dead zone. Not kept.
+
+34. Stronger steered sources and a weaker mirror return
+=======================================================
+
+On a copy of note 33's design, the steered sources became twelve 0.3/1 um units and the return two thirds of (ia + ib)/32 through two units from a 6-unit diode, so the sources carry about 60 pA at balance and reach 6 nA. The startup bench gave 6.0 and 6.4 ms from vssa at tt and ss_cold, but 8.89 ms at tt and 10.60 ms at ss_cold from vdda, and at ff_hot the common mode from vdda did not settle. The cmloop bench at tt gave 87.8 deg at 61 Hz but 22.8 mV of common-mode error at full swing (``signoff sim signoff/channel.toml startup --corner tt --schematic -j 2``, then cmloop, schematic). Not kept.
+
+35. Steered sinks without a dead zone
+=====================================
+
+On the copy of note 34, the vcmfbn diode took yr less the whole of ys, so the sink and source lines split the fold currents with no gap. The startup bench gave 8.11 and 8.69 ms at tt and ss_cold. At ff_hot the common mode from both rails ended 21.4 mV high, because the steered sinks' off current (280 pA a side at ff_hot, from a single-device DC sweep of the stack with its gate at 0 V) exceeds the 60 pA that the sources carry at balance, so the loop settles with the source line partly on. The cmloop bench gave 76.5 deg and 77.7 deg and 13.0 and 16.1 mV of full-swing common-mode error at tt and ss_cold, against 10 mV. The gm bench at tt lost its nominal operating point, and 15 samples of 20 gave an offset sigma of 26.5 mV, because the loop's own mismatch now puts the sinks into conduction at balance in most samples. Not kept.
+
+None of notes 33 to 35 is kept, so the output stage is as landed and offset_3sigma reads 76.9 mV (``signoff sim signoff/channel.toml gm --corner tt --schematic --samples 20 -j 2``). The steering split needs common-mode mirrors whose matching is better than the balance share it sets (about 2% of 0.25 nA, so tens of um2 a copy rather than 0.26 um2), a steered sink that leaks under about 50 pA at ff_hot when off, and a loop gain that stays near the landed 250 Hz. The output conductance was not attacked in this round: the low branch currents of note 33 gave 0.156 Tohm at tt against the 0.7 Tohm that R20 asks for.
