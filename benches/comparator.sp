@@ -1,4 +1,4 @@
-comparator: trip point, decision time, kickback and idle leakage
+comparator: trip point, decision time, sample settling, kickback and idle leakage
 * ------------------------------------------------------------------
 * comparator.sp  comparator trip, kick and leakage testbench
 * ------------------------------------------------------------------
@@ -14,19 +14,17 @@ rcmo    vcmo_s vcmo 100k                                     $ vcmo source imped
 cvcmo   vcmo 0 2p                                            $ vcmo line and its loads
 
 * ------------------------------------------------------------------
-* strobe: 1 ms high every 2 ms, 10 ns edges, through a kit buffer
+* trip comparator: DC differential through 10 Mohm on 30 pF
 * ------------------------------------------------------------------
-vstb    strobe_in 0 pulse(0 {vdd_d} 1m 10n 10n 1m 2m)
-xbuf    strobe strobe_in vddd vssa sg13g2_buf_1
-
-* ------------------------------------------------------------------
-* ramp comparator: -0.5 mV to +0.5 mV over 10 ms through 10 Mohm
-* ------------------------------------------------------------------
-* The strobes find the differential at -0.4 mV to +0.4 mV in 0.2 mV steps.
-vrp     rampp 0 pwl(0 0.54975 10m 0.55025)
-vrn     rampn 0 pwl(0 0.55025 10m 0.54975)
-rrp     rampp outp 10meg                                     $ 10 Mohm source, 0.3 ms with 30 pF
-rrn     rampn outn 10meg
+* The control section moves the differential and repeats a short
+* transient with one strobe, halving the interval each time. Each trial
+* ends with strobe low and the latch reset, so the next operating point
+* starts from the idle state: at ss_cold, operating points that started
+* from a decided latch failed.
+vtp     tripp 0 0.55
+vtn     tripn 0 0.55
+rtp     tripp outp 10meg
+rtn     tripn outn 10meg
 xcpa    outp vssa cap_cmim w=70.7u l=70.7u
 xcpb    outp vssa cap_cmim w=70.7u l=70.7u
 xcpc    outp vssa cap_cmim w=70.7u l=70.7u
@@ -35,12 +33,19 @@ xcna    outn vssa cap_cmim w=70.7u l=70.7u
 xcnb    outn vssa cap_cmim w=70.7u l=70.7u
 xcnc    outn vssa cap_cmim w=70.7u l=70.7u
 xcnd    outn vssa cap_cmim w=70.7u l=70.7u
-xramp   outp outn vcmo strobe cmp vdda vddd vssa ap_comparator
+vstb    strobe_in 0 pwl(0 0 5u 0 5.01u {vdd_d} 30u {vdd_d} 30.01u 0)
+xbuf    strobe strobe_in vddd vssa sg13g2_buf_1
+xtrip   outp outn vcmo strobe cmp vdda vddd vssa ap_comparator
 xlda    cmp_load cmp vddd vssa sg13g2_buf_1
 
 * ------------------------------------------------------------------
-* held comparator: 0.80/0.30 V floating on 30 pF, two strobes
+* held comparator: 0.83/0.25 V floating on 30 pF, two strobes
 * ------------------------------------------------------------------
+* Its vcmo comes through 100 Mohm, the highest bias impedance allowed,
+* so the gate reset's kick into vcmo is seen at its worst.
+vcmoh_s vcmoh_s 0 0.55
+rcmoh   vcmoh_s vcmo_h 100meg
+ccmoh   vcmo_h 0 40f
 xhpa    hp vssa cap_cmim w=70.7u l=70.7u
 xhpb    hp vssa cap_cmim w=70.7u l=70.7u
 xhpc    hp vssa cap_cmim w=70.7u l=70.7u
@@ -52,9 +57,9 @@ xhnd    hn vssa cap_cmim w=70.7u l=70.7u
 vstbh   strobe_held_in 0 pwl(0 0 1m 0 1.00001m {vdd_d} 2m {vdd_d} 2.00001m 0
 +                               3m 0 3.00001m {vdd_d} 4m {vdd_d} 4.00001m 0)
 xbufh   strobe_held strobe_held_in vddd vssa sg13g2_buf_1
-xheld   hp hn vcmo strobe_held cmp_held vdda vddd vssa ap_comparator
+xheld   hp hn vcmo_h strobe_held cmp_held vdda vddd vssa ap_comparator
 xldb    cmp_held_load cmp_held vddd vssa sg13g2_buf_1
-.ic v(hp)=0.80 v(hn)=0.30
+.ic v(hp)=0.83 v(hn)=0.25
 
 * ------------------------------------------------------------------
 * idle comparator: 0.80/0.30 V from ideal sources, for leakage
@@ -66,62 +71,132 @@ xsense  sp sn vcmo vssa cmp_sense vdda vddd vssa ap_comparator
 xldc    cmp_sense_load cmp_sense vddd vssa sg13g2_buf_1
 
 * The default charge tolerance stops the run with a too-small timestep on vcmo
-* when the latch fires, so it is tightened with abstol.
-.options abstol=1e-15 chgtol=1e-16
+* when the latch fires, so it is tightened with abstol. At ss_cold some trial
+* operating points needed gmin stepping, which failed, and converge directly
+* with a larger iteration limit (itl1).
+.options abstol=1e-15 chgtol=1e-16 itl1=1000
 
 .control
 set num_threads=1
-save v(outp) v(outn) v(cmp) v(strobe) v(hp) v(hn) i(vsp)
-tran 50u 10m
+save v(cmp) v(strobe) v(hp) v(hn) v(vcmo_h) v(strobe_held) i(vsp)
++ v(xheld.gp) v(xheld.gn) v(xheld.conn)
 
-let diff = v(outp) - v(outn)
+* ------------------------------------------------------------------
+* held and idle comparators
+* ------------------------------------------------------------------
+tran 10u 4.5m
 let held = v(hp) - v(hn)
 let isp = -i(vsp)
-let half = vecmax(v(strobe))/2
+let half = vecmax(v(strobe_held))/2
 
-* decision of each strobe, read half a tick after its edge
-* The latch state before the first strobe is arbitrary, so the flip is found
-* from the decisions themselves, not from the first edge of cmp.
-let k_flip = -1
-let k = 0
-while k < 5
-  let t_read = 1.5m + 2m*k
-  meas tran c_read find v(cmp) at=$&t_read
-  if c_read > half
-    if k_flip < 0
-      let k_flip = k
-    end
-  else
-    let k_flip = -1
-  end
-  let k = k + 1
+* sample settling: each gate against its output as the sample opens
+let conn_open = 0.9*vecmax(v(strobe_held))
+meas tran t_open when v(xheld.conn)=$&conn_open fall=1 from=1m
+meas tran gp_open find v(xheld.gp) at=$&t_open
+meas tran gn_open find v(xheld.gn) at=$&t_open
+meas tran hp_open find v(hp) at=$&t_open
+meas tran hn_open find v(hn) at=$&t_open
+let settle_p = abs(gp_open - hp_open)
+let settle_n = abs(gn_open - hn_open)
+let settle_mv = 1e3*settle_p
+if settle_n > settle_p
+  let settle_mv = 1e3*settle_n
 end
-let t_edge_nom = 1m + 2m*k_flip
-let t_prev_nom = t_edge_nom - 2m
-let t_prev_from = t_prev_nom - 10u
-let t_edge_from = t_edge_nom - 10u
-meas tran t_prev when v(strobe)=half rise=1 from=$&t_prev_from
-meas tran t_edge when v(strobe)=half rise=1 from=$&t_edge_from
-meas tran t_flip when v(cmp)=half rise=1 from=$&t_edge
-meas tran d_at find diff at=$&t_edge
-meas tran d_prev find diff at=$&t_prev
-let trip_mv = 1e3*(d_at + d_prev)/2
-let decision_us = 1e6*(t_flip - t_edge)
 
 * held output: two strobes
 meas tran h0 find held at=0.9m
-meas tran h2 find held at=4.9m
+meas tran h2 find held at=4.4m
 let kick_mv = 1e3*(h2 - h0)/2
 let kick_pct = 100*kick_mv/(1e3*h0)
 
+* vcmo as the first strobe falls
+meas tran cmo_before find v(vcmo_h) at=1.99m
+meas tran cmo_high max v(vcmo_h) from=2m to=2.2m
+meas tran cmo_low min v(vcmo_h) from=2m to=2.2m
+let vcmo_kick_mv = 1e3*abs(cmo_high - cmo_before)
+if abs(cmo_low - cmo_before) > abs(cmo_high - cmo_before)
+  let vcmo_kick_mv = 1e3*abs(cmo_low - cmo_before)
+end
+
 * idle output current
-meas tran i_idle find isp at=9.9m
+meas tran i_idle find isp at=4.4m
 let idle_leak_pa = 1e12*i_idle
+
+echo "settle_mv = $&settle_mv"
+echo "kick_mv = $&kick_mv"
+echo "kick_pct = $&kick_pct"
+echo "vcmo_kick_mv = $&vcmo_kick_mv"
+echo "idle_leak_pa = $&idle_leak_pa"
+
+* ------------------------------------------------------------------
+* trip point by bisection over +-3 mV
+* ------------------------------------------------------------------
+* A decision is read 20 us after the strobe edge at 5 us. Both ends of the
+* interval are decided first, so a trip point outside it voids the run, and
+* so does a trial without a decision. Every transient opens a new plot, so
+* the search state is kept in variables rather than vectors.
+set threshold = "$&half"
+set lo = -3e-3
+set hi = 3e-3
+set trial = 0
+while $trial < 12
+  let d = ($lo + $hi)/2
+  if $trial = 0
+    let d = $lo
+  end
+  if $trial = 1
+    let d = $hi
+  end
+  let v_p = 0.55 + d/2
+  let v_n = 0.55 - d/2
+  alter vtp = $&v_p
+  alter vtn = $&v_n
+  set d_trial = "$&d"
+  tran 0.1u 45u
+  let c_read = -1
+  meas tran c_read find v(cmp) at=25u
+  if c_read < 0
+    echo "error: no decision read at trial $trial"
+    quit 1
+  end
+  let high = c_read gt $threshold
+  if $trial = 0
+    if high
+      echo "error: the trip point lies below -3 mV"
+      quit 1
+    end
+  end
+  if $trial = 1
+    if not high
+      echo "error: the trip point lies above +3 mV"
+      quit 1
+    end
+  end
+  if $trial > 1
+    if high
+      set hi = $d_trial
+    else
+      set lo = $d_trial
+    end
+  end
+  let next = $trial + 1
+  set trial = "$&next"
+end
+let trip = ($lo + $hi)/2
+set trip_value = "$&trip"
+
+* decision time 0.1 mV above the trip point
+let v_p = 0.55 + ($trip_value + 0.1e-3)/2
+let v_n = 0.55 - ($trip_value + 0.1e-3)/2
+alter vtp = $&v_p
+alter vtn = $&v_n
+tran 0.1u 45u
+meas tran t_edge when v(strobe)=$threshold rise=1
+meas tran t_flip when v(cmp)=$threshold rise=1 from=$&t_edge
+let decision_us = 1e6*(t_flip - t_edge)
+let trip_mv = 1e3*$trip_value
 
 echo "trip_mv = $&trip_mv"
 echo "decision_us = $&decision_us"
-echo "kick_mv = $&kick_mv"
-echo "kick_pct = $&kick_pct"
-echo "idle_leak_pa = $&idle_leak_pa"
 .endc
 .end

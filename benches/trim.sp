@@ -16,12 +16,16 @@ iref ref_supply iref {iref}
 rref ref_supply iref 100g       $ output resistance of the reference
 cref iref vssa 1p               $ reference pin and its line
 
-* ---- input: 10 kohm sources, 4 mV differential only in the ramp window
-* The outputs ramp 0.5 mV a strobe: down for 8 ticks, then up through the
-* comparator's offset with a strobe every 2 ticks, 8 strobes over +-2 mV.
+* ---- input: 10 kohm sources, a differential only in the ramp window
+* The outputs ramp down for 8 ticks, then up through the comparator's offset
+* with a strobe every 2 ticks, 8 strobes. The rates are set for the lowest
+* Gm/C at gain code 8 (46 /s, ff_hot): 9 mV down reaches -3.3 mV, and 10 mV
+* up spans -3.3 to +3.1 mV in 0.92 mV strobes. Faster corners span more.
+.param ramp_down_mv = 9
+.param ramp_up_mv   = 10
 bcm  cm_src  0 v = {vicm}
-binp inp_src 0 v = {vicm} + 2m * (v(ramp_up) - v(ramp_down)) / {vdd_d}
-binn inn_src 0 v = {vicm} - 2m * (v(ramp_up) - v(ramp_down)) / {vdd_d}
+binp inp_src 0 v = {vicm} + 0.5m * ({ramp_up_mv} * v(ramp_up) - {ramp_down_mv} * v(ramp_down)) / {vdd_d}
+binn inn_src 0 v = {vicm} - 0.5m * ({ramp_up_mv} * v(ramp_up) - {ramp_down_mv} * v(ramp_down)) / {vdd_d}
 rcm  cm_src  vcmi 10k
 rinp inp_src inp  10k
 rinn inn_src inn  10k

@@ -13,10 +13,12 @@ xstb     strobe_b strobe vddd vssa sg13g2_inv_1
 
 * sample length, about 2.5 us at tt
 * The ramp charges from a long PMOS, so it slows at ss_cold with the switches.
-* Once conn falls, ramp is pulled to vddd so the edge is not crossed twice.
+* Once armed rises, ramp is pulled to vddd so the edge is not crossed twice.
+* The pull-up is not driven from conn: that loop snapped conn within one
+* long solver step of the linear ramp, where the channel transient stopped.
 xrmp_p   ramp strobe_b vddd vddd sg13_lv_pmos w=0.15u l=60u      $ about 60 nA into 390 fF
 xrmp_n   ramp strobe_b vssa vssa sg13_lv_nmos w=0.3u l=0.13u     $ clears the ramp within the strobe's fall
-xrmp_f1  ramp conn ramp_x vddd sg13_lv_pmos w=0.15u l=0.13u      $ snap to vddd after the sample
+xrmp_f1  ramp armed_b ramp_x vddd sg13_lv_pmos w=0.15u l=0.13u   $ snap to vddd once armed
 xrmp_f2  ramp_x strobe_b vddd vddd sg13_lv_pmos w=0.15u l=0.13u
 xc_rmp   ramp vssa cap_cmim w=16u l=16u                          $ 390 fF
 
@@ -25,6 +27,16 @@ xc_rmp   ramp vssa cap_cmim w=16u l=16u                          $ 390 fF
 * is held at vddd between decisions.
 xcn      conn ramp strobe_b vddd vssa sg13g2_nor2_1
 xcn_b    conn_b conn vddd vssa sg13g2_inv_1
+
+* latch arming, about 0.1 us after the sample opens
+* The latch must not fire until the sample switches are fully off. Fired on
+* conn_b itself, the gates bootstrapped while the slower switch of the two
+* still conducted, and the sample's end, the level shift and the latch fell
+* into one solver step.
+xarm_p   armed conn vddd vddd sg13_lv_pmos w=0.15u l=20u         $ slow rise into 37.5 fF
+xarm_n   armed conn vssa vssa sg13_lv_nmos w=0.3u l=0.13u        $ disarms as the sample starts
+xc_arm   armed vssa cap_cmim w=5u l=5u                           $ 37.5 fF
+xarm_b   armed_b armed vddd vssa sg13g2_inv_1
 
 * ------------------------------------------------------------------
 * sample T-switches
@@ -46,23 +58,26 @@ xmp      vcmo conn_b midp vssa sg13_lv_nmos w=0.15u l=0.13u     $ middle-node gu
 xmn      vcmo conn_b midn vssa sg13_lv_nmos w=0.15u l=0.13u     $ twin of xmp
 
 * gate reset to vcmo
-* The gates are reset while strobe is low, with the pair back in depletion.
-* Their charges then leave into vcmo with opposite signs at full scale, where
-* a reset just after the decision would dump both bootstrapped gates into it.
-xrp_n    vcmo strobe_b gp vssa sg13_lv_nmos w=0.15u l=0.5u       $ gate reset, minimum size
-xrp_p    vcmo strobe gp vdda sg13_lv_pmos w=0.15u l=0.5u
-xrn_n    vcmo strobe_b gn vssa sg13_lv_nmos w=0.15u l=0.5u       $ twin of xrp_n
-xrn_p    vcmo strobe gn vdda sg13_lv_pmos w=0.15u l=0.5u         $ twin of xrp_p
+* The reset waits until strobe is low and the tail has discharged. The gates
+* follow the pair's sources while it conducts, and reset any earlier they
+* would dump that bootstrapped charge into vcmo. Released this late, their
+* charges leave with opposite signs at full scale.
+xgr      gate_rst strobe tail vddd vssa sg13g2_nor2_1
+xgr_b    gate_rst_b gate_rst vddd vssa sg13g2_inv_1
+xrp_n    vcmo gate_rst gp vssa sg13_lv_nmos w=0.15u l=0.5u       $ gate reset, minimum size
+xrp_p    vcmo gate_rst_b gp vdda sg13_lv_pmos w=0.15u l=0.5u
+xrn_n    vcmo gate_rst gn vssa sg13_lv_nmos w=0.15u l=0.5u       $ twin of xrp_n
+xrn_p    vcmo gate_rst_b gn vdda sg13_lv_pmos w=0.15u l=0.5u     $ twin of xrp_p
 
 * ------------------------------------------------------------------
 * latch clock and level shifter (vddd to vdda)
 * ------------------------------------------------------------------
-* The latch fires once conn has fallen with the ramp high, and it stays on
+* The latch fires once armed has risen with the ramp high, and it stays on
 * until strobe falls. A decided StrongARM draws no static current, so no
 * evaluate window is timed. The NMOS inputs are the clock gate itself, so no
 * vddd level reaches a vdda PMOS gate and no current flows when idle.
-xls_n1   tail_gate ramp ls_x vssa sg13_lv_nmos w=1u l=0.13u      $ fire: ramp and conn_b
-xls_n2   ls_x conn_b vssa vssa sg13_lv_nmos w=1u l=0.13u
+xls_n1   tail_gate ramp ls_x vssa sg13_lv_nmos w=1u l=0.13u      $ fire: ramp and armed
+xls_n2   ls_x armed vssa vssa sg13_lv_nmos w=1u l=0.13u
 xls_n3   tail_gate_b conn vssa vssa sg13_lv_nmos w=1u l=0.13u    $ hold off: conn or strobe_b
 xls_n4   tail_gate_b strobe_b vssa vssa sg13_lv_nmos w=1u l=0.13u
 xls_p1   tail_gate tail_gate_b vdda vdda sg13_lv_pmos w=0.3u l=0.5u $ overpowered by the 1u inputs
@@ -73,13 +88,13 @@ xls_p2   tail_gate_b tail_gate vdda vdda sg13_lv_pmos w=0.3u l=0.5u
 * ------------------------------------------------------------------
 * The gates float on their sampled charge while the latch fires. The
 * charge difference sets the channel difference, so the sign is kept.
-xtail    tail tail_gate vdda vdda sg13_lv_pmos w=4u l=0.5u       $ about 40 uA for under a microsecond per strobe
+xtail    tail tail_gate vdda vdda sg13_lv_pmos w=1u l=0.5u       $ a quarter of the first cut, for more pair gain ahead of the latch
 xinp     xp gp tail vdda sg13_lv_pmos w=48u l=3u ng=8            $ input, 144 um2 for 0.26 mV pair sigma (Avt 2.2 mV um)
 xinn     xn gn tail vdda sg13_lv_pmos w=48u l=3u ng=8            $ twin of xinp
-xlatp_p  lp ln xp vdda sg13_lv_pmos w=8u l=2u ng=2               $ latch PMOS, 16 um2, reaches the input at about an eighth
-xlatn_p  ln lp xn vdda sg13_lv_pmos w=8u l=2u ng=2               $ twin of xlatp_p
-xlatp_n  lp ln vssa vssa sg13_lv_nmos w=4u l=4u                  $ latch NMOS, 16 um2, reaches the input at about a quarter
-xlatn_n  ln lp vssa vssa sg13_lv_nmos w=4u l=4u                  $ twin of xlatp_n
+xlatp_p  lp ln xp vdda sg13_lv_pmos w=8u l=4u ng=2               $ latch PMOS, 32 um2
+xlatn_p  ln lp xn vdda sg13_lv_pmos w=8u l=4u ng=2               $ twin of xlatp_p
+xlatp_n  lp ln vssa vssa sg13_lv_nmos w=12u l=12u                $ latch NMOS, 144 um2, the largest share of the offset at 16 um2
+xlatn_n  ln lp vssa vssa sg13_lv_nmos w=12u l=12u                $ twin of xlatp_n
 
 * reset to vssa, so the pair is in depletion between decisions
 * Minimum devices couple little of the tail_gate edge into xp and xn.
@@ -129,4 +144,8 @@ cw_conn  conn vssa 5f
 cw_connb conn_b vssa 5f
 cw_tg    tail_gate vssa 5f
 cw_ramp  ramp vssa 5f
+cw_armed armed vssa 5f
+cw_armb  armed_b vssa 5f
+cw_grst  gate_rst vssa 5f
+cw_grstb gate_rst_b vssa 5f
 .ends ap_comparator

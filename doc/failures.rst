@@ -325,3 +325,38 @@ The kick of note 21 was measured with the comparator alone, holding 0.80 and 0.3
 With both changes, the sample bench gives 1.033, 0.956 and 1.137% at tt, ss_cold and ff_hot, 70 C (``signoff sim signoff/channel.toml sample --corner ss_cold``, and the same at tt and ff_hot, extracted core, 41, 42 and 34 CPU-seconds). The nominal trim run at tt with the limiter in the boundary stopped at 21.5 ms (``signoff sim signoff/channel.toml trim --corner tt --samples 0``, extracted core). Without the limiter and with the gate reset above, the same run had not stopped after 26 CPU-minutes and was ended there without figures. Not mended: the trim and function benches still meet the failed retry at every decision and every bridged edge, and a decision still costs about 600 timepoints.
 
 The comparator change and the sample bench's step limiter were not kept. On a copy of the project with both, the sample bench met its row at ss_cold (0.956% at 70 C, extracted core) and the hold bench was unchanged at every corner (0.47, 0.35 and 1.17 mV of droop at 70 C at tt, ss_cold and ff_hot), but the gain bench lost its operating point at tt and ss_cold (``signoff sim signoff/channel.toml gain --corner tt``, extracted core), and conversion_gain is met at tt without the change.
+
+41. Comparator offset three times its budget
+============================================
+
+The comparator bench had no mismatch samples. It now finds the trip point by bisection over +-3 mV in short transients, one strobe each, to 6 uV. With 20 fixed-seed samples at tt the first-cut cell gave a sigma of 1.19 mV (-2.59 to +2.02 mV), so 3.6 mV at 3 sigma against 1 mV (``signoff sim signoff/channel.toml comparator --corner tt --schematic --samples 20``). The cell's own referral had predicted 0.44 mV.
+
+Groups were measured on scratch copies with the other devices at mm_ok=0, 10 samples each on a bench holding only the trip search: input pair 0.27 mV, PMOS latch 0.19 mV, NMOS latch 0.33 mV, sample and reset switches 0.03 mV, and the rest (tail, latch resets, level shifter, output latch, timing) 0.30 mV. These add as squares to only 0.55 mV, against 1.15 mV for the same 10 samples with every device on, so the groups interacted. A waveform showed why: the latch fired on conn_b itself, and the gates had already risen 58 mV above the held output while conn was halfway down, so the bootstrapped gates drew charge from the outputs through whichever switch opened last. The switch timing, the pair and the latch then set the offset together.
+
+The attempts, each on the same 10 samples at tt with every device on:
+
+- The latch waits for a node (armed) that a 0.15/20 um PMOS charges into 37.5 fF once conn has fallen, so it fires about 0.1 us after the sample opens: 0.78 mV.
+- The NMOS latch devices at 8/8 um and the PMOS latch devices at 8/4 um (two fingers): 0.50 mV.
+- The tail at 1/0.5 um in place of 4/0.5 um, so the pair runs nearer weak inversion and has more gain before the latch engages: 0.44 mV. By group, the pair gave 0.21 mV and everything outside the pair, latches and switches 0.03 mV.
+- The NMOS latch devices at 12/12 um: 0.32 mV on the 10 samples, but 0.42 mV (3 sigma 1.25 mV) on 20.
+
+The ramp's snap to vddd was then driven from armed rather than from conn (note 43), which removes a regenerative loop around the sample's end. With that, 20 samples gave a sigma of 0.311 mV (-0.84 to +0.37 mV), 0.93 mV at 3 sigma (same command, with the trials reading one strobe each and no strobe fall). The row comparator_offset holds the comparator bench's trip point to 1 mV at 3 sigma over 20 samples at tt.
+
+42. Gate reset still kicks vcmo
+===============================
+
+The gate reset now waits for a NOR of strobe and the tail, so it closes only once the pair's sources have discharged (design review, R24). The comparator bench's held comparator holds 0.83 and 0.25 V on 30 pF with vcmo fed through 100 Mohm and 40 fF, and prints vcmo's largest excursion after the strobe falls (vcmo_kick_mv). With the reset on strobe_b it was 330 mV at tt. With the reset on the tail it is 149 mV at tt, 50.7 mV at ss_cold and 368 mV at ff_hot (``signoff sim signoff/channel.toml comparator --corner tt --schematic``, then ss_cold and ff_hot). A waveform at tt shows the rest: by the end of the strobe's millisecond the floating gates sat at 0.99 and 0.84 V, and once the tail had discharged at 0.78 and 0.62 V rather than at the sampled 0.83 and 0.25 V, so the gates gain net charge while they float with the pair conducting. That charge is not traced further. Ending the decision's evaluate phase once the latch has decided, so the gates float for microseconds rather than a millisecond, is the next attempt. The gain bench, whose loss of its operating point kept the change of note 32 out, was not run with this cell.
+
+43. Sample bench stopped at the sample's end
+============================================
+
+With the latch armed as in note 41, the sample bench at tt, 70 C still stopped with "timestep too small" at 1.1019 ms, 1.9 us after the strobe (schematic), and again at 1.1026 ms with the step limiter of note 32 in the bench. The last accepted points had the ramp at 0.50 V and conn at 1.15 V, beginning to fall, after steps of 0.3 to 0.5 us on the linear ramp. The ramp's pull-up to vddd was gated by conn, so the sample's end was a regenerative loop (conn falls, the ramp is pulled up, conn falls faster) entered from a long step. The pull-up is now gated by the inverse of armed, which rises about 0.1 us later through a weak device, so conn falls at the ramp's own rate. The same run then went through: 1.37% at tt, 70 C (``signoff sim signoff/channel.toml sample --corner tt --schematic``). The change also brought the comparator's offset from 0.42 to 0.31 mV sigma (note 41). At ss_cold, 70 C the sample bench still stops, at 1.10295 ms, 2.95 us after the strobe, with iref named, and the step limiter is not kept.
+
+44. Held-state benches and the comparator bench at the corners
+==============================================================
+
+The hold and sample benches share one fixture (benches/held_channel.spice). Each reads vcmo from the clamped operating point, sets the held outputs to vcmo + 0.25 and vcmo - 0.25 V and starts again, and prints the common mode's change over its judged interval. The common mode still moves by 3.08 mV over the hold bench's millisecond at tt, 27 C (1.69 mV at 70 C), -1.73 and 3.02 mV at ss_cold at 0 and 70 C, and -1.36 mV at ff_hot, against under 1 mV in design review, R25 (``signoff sim signoff/channel.toml hold --corner tt --schematic``, then ss_cold and ff_hot). The held state started about 0.595, 0.515 and 0.656 V at tt, ss_cold (0 C) and ff_hot, which is vcmo at those corners.
+
+The sample bench now lowers strobe after one tick and reads 2 ms after the fall. At ff_hot, 70 C it reads 2.11% against 2%, of which the strobe's own share, with the droop of the millisecond before it carried on, is 1.12% (strobe_share_pct). The remainder is 3 ms of hold droop at 1.64 mV a millisecond.
+
+In the comparator bench, the trial operating points of the trip search failed at ss_cold through gmin and source stepping and the transient fallback in 3 of 13 trials, both with the differential changed by alter and with the circuit reset and re-read. Guesses for the level shifter and output latch made more of them fail. With an iteration limit of 1,000 (itl1) every trial converges directly, and each trial now ends with strobe low so the next operating point starts from the idle latch. The run at ss_cold then takes about 5 CPU-minutes, against 1.5 for a bench of its kind, and at tt about 40 CPU-seconds a sample. A ramp read by 90 strobes in one transient also worked at ss_cold but took 8.4 CPU-minutes (97,787 timepoints), about 1,000 timepoints a decision of the three-comparator deck.
