@@ -359,4 +359,4 @@ The hold and sample benches share one fixture (benches/held_channel.spice). Each
 
 The sample bench now lowers strobe after one tick and reads 2 ms after the fall. At ff_hot, 70 C it reads 2.11% against 2%, of which the strobe's own share, with the droop of the millisecond before it carried on, is 1.12% (strobe_share_pct). The remainder is 3 ms of hold droop at 1.64 mV a millisecond.
 
-In the comparator bench, the trial operating points of the trip search failed at ss_cold through gmin and source stepping and the transient fallback in 3 of 13 trials, both with the differential changed by alter and with the circuit reset and re-read. Guesses for the level shifter and output latch made more of them fail. With an iteration limit of 1,000 (itl1) every trial converges directly, and each trial now ends with strobe low so the next operating point starts from the idle latch. The run at ss_cold then takes about 5 CPU-minutes, against 1.5 for a bench of its kind, and at tt about 40 CPU-seconds a sample. A ramp read by 90 strobes in one transient also worked at ss_cold but took 8.4 CPU-minutes (97,787 timepoints), about 1,000 timepoints a decision of the three-comparator deck.
+In the comparator bench, the trial operating points of the trip search failed at ss_cold through gmin and source stepping and the transient fallback in 3 of 13 trials, both with the differential changed by alter and with the circuit reset and re-read. Guesses for the level shifter and output latch made more of them fail. With an iteration limit of 1,000 (itl1) every trial converges directly, and each trial now ends with strobe low so the next operating point starts from the idle latch. The run at ss_cold then takes about 5 CPU-minutes, against 1.5 for a bench of its kind. A ramp read by 90 strobes in one transient also worked at ss_cold but took 8.4 CPU-minutes (97,787 timepoints), about 1,000 timepoints a decision of the three-comparator deck.
