@@ -2,7 +2,10 @@
 * ----------------------------------------------------------------------------
 * Each run resets, integrates +20 mV for a window, resets, integrates -20 mV.
 * Half the difference cancels the offset. Code 8 is run first, then the code
-* that a gain proportional to 20 + code predicts, and its neighbours.
+* that a gain proportional to 20 + code predicts, and its neighbours. A last
+* run repeats the best code with the code stepped into it 10 us before each
+* window opens, from the code with every bit the other way, so no run starts
+* from an operating point at that code.
 .include $ROOT/cells/ap_core.spice
 .include $ROOT/cells/ap_channel.spice
 .param amplitude = 10m
@@ -48,6 +51,18 @@ rgain0       gain0_in 0 1k
 rgain1       gain1_in 0 1k
 rgain2       gain2_in 0 1k
 rgain3       gain3_in 0 1k
+
+* code step: while step_window is high each line carries its level plus its
+* delta, which is zero except in the stepped run
+vstep_window step_window 0 pwl(0 1 1.99m 1 1.99001m 0 402.5m 0 402.50001m 1 403.99m 1 403.99001m 0)
+vdelta0      delta0 0 0
+vdelta1      delta1 0 0
+vdelta2      delta2 0 0
+vdelta3      delta3 0 0
+bstep0       0 gain0_in i = v(step_window) * v(delta0) / 1e3
+bstep1       0 gain1_in i = v(step_window) * v(delta1) / 1e3
+bstep2       0 gain2_in i = v(step_window) * v(delta2) / 1e3
+bstep3       0 gain3_in i = v(step_window) * v(delta3) / 1e3
 xbuf_gain0   gain0 gain0_in vddd vssa sg13g2_buf_1
 xbuf_gain1   gain1 gain1_in vddd vssa sg13g2_buf_1
 xbuf_gain2   gain2 gain2_in vddd vssa sg13g2_buf_1
@@ -76,9 +91,14 @@ xchannel inp inn vcmi outp outn iref logic_hi logic_lo zero logic_lo
 
 .control
 set num_threads=1
-save v(outp) v(outn)
+save v(outp) v(outn) v(gain0) v(gain1) v(gain2) v(gain3)
+* results live in the const plot, so they are made before the first analysis
+let best = 0
+let best_code = 0
+let settled_vout = 0
 let half = logic_high / 2
 let codes = vector(4)
+let outputs = vector(4)
 let codes[0] = 8
 let runs = 1
 let run_index = 0
@@ -101,6 +121,7 @@ while run_index < runs
   meas tran v_plus find vdiff at=402m
   meas tran v_minus find vdiff at=804m
   let vout = (v_plus - v_minus) / 2
+  let outputs[run_index] = vout
   echo "run_code$&run_index = $&code"
   echo "run_vout$&run_index = $&vout"
   if run_index = 0
@@ -122,6 +143,65 @@ while run_index < runs
     end
   end
   let run_index = run_index + 1
+end
+
+* ---- best code, nearest 0.5 V with a tie to the lower code, as post.gain_pick
+let best = 0
+let run_index = 1
+while run_index < runs
+  let this_error = abs(outputs[run_index] - 0.5)
+  let best_error = abs(outputs[best] - 0.5)
+  if this_error < best_error
+    let best = run_index
+  end
+  if this_error = best_error
+    if codes[run_index] < codes[best]
+      let best = run_index
+    end
+  end
+  let run_index = run_index + 1
+end
+let best_code = codes[best]
+let settled_vout = outputs[best]
+
+* ---- best code entered by a step of every bit just before each window
+reset
+let remainder = best_code
+let weight = 8
+foreach bit 3 2 1 0
+  let level = 0
+  let delta = logic_high
+  if remainder >= weight
+    let level = logic_high / 1000
+    let delta = -logic_high
+    let remainder = remainder - weight
+  end
+  alter igain$bit dc = $&level
+  alter vdelta$bit dc = $&delta
+  let weight = weight / 2
+end
+tran 10m 804.5m 0 10m
+let vdiff = v(outp) - v(outn)
+meas tran v_plus find vdiff at=402m
+meas tran v_minus find vdiff at=804m
+let vout_step_v = (v_plus - v_minus) / 2
+let step_error_pct = 100 * (vout_step_v / settled_vout - 1)
+
+* the code on the lines before and inside the first window
+let code_lines = 8 * (v(gain3) gt half) + 4 * (v(gain2) gt half) + 2 * (v(gain1) gt half) + (v(gain0) gt half)
+meas tran code_before find code_lines at=1.9m
+meas tran code_after find code_lines at=2.1m
+echo "step_from_code = $&code_before"
+echo "step_to_code = $&code_after"
+if code_before = 15 - best_code
+  if code_after = best_code
+    echo "vout_step_v = $&vout_step_v"
+    echo "step_error_pct = $&step_error_pct"
+  else
+    echo "stepped run not at the best code in its window"
+  end
+else
+  echo "stepped run did not start from the complementary code"
 end
 .endc
 .end

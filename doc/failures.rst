@@ -325,3 +325,41 @@ The kick of note 21 was measured with the comparator alone, holding 0.80 and 0.3
 With both changes, the sample bench gives 1.033, 0.956 and 1.137% at tt, ss_cold and ff_hot, 70 C (``signoff sim signoff/channel.toml sample --corner ss_cold``, and the same at tt and ff_hot, extracted core, 41, 42 and 34 CPU-seconds). The nominal trim run at tt with the limiter in the boundary stopped at 21.5 ms (``signoff sim signoff/channel.toml trim --corner tt --samples 0``, extracted core). Without the limiter and with the gate reset above, the same run had not stopped after 26 CPU-minutes and was ended there without figures. Not mended: the trim and function benches still meet the failed retry at every decision and every bridged edge, and a decision still costs about 600 timepoints.
 
 The comparator change and the sample bench's step limiter were not kept. On a copy of the project with both, the sample bench met its row at ss_cold (0.956% at 70 C, extracted core) and the hold bench was unchanged at every corner (0.47, 0.35 and 1.17 mV of droop at 70 C at tt, ss_cold and ff_hot), but the gain bench lost its operating point at tt and ss_cold (``signoff sim signoff/channel.toml gain --corner tt``, extracted core), and conversion_gain is met at tt without the change.
+
+37. vcmo reference sinks drew the reference current
+===================================================
+
+The first cut of the vcmo reference and follower took its sinks from iref, as 0.15/60 um reference units in series (eight for each 0.5 nA follower sink, four for each 1 nA of the follower's tail). That put about 430 um2 more lv NMOS gate on iref, and its tunnelling current left the reference diodes short of current: the dac bench at tt gave a half current of 2.67 nA at gain code 8 against 2.80 nA before (``signoff sim signoff/channel.toml dac --corner tt --schematic``). The sinks now copy a 0.5 nA share of vbp onto stacks of four 0.5/0.13 um segments, as the common-mode loop's mirrors do, and the same bench gives 2.81 nA.
+
+38. vcmo follower out of saturation at ff_hot
+=============================================
+
+With an input pair of 8/10 um at 5 nA a side, the follower's feedback device, whose gate and drain are both on vcmo, sat with 47 mV across it at ff_hot, under 4 UT, and vcmo came out 30 mV above its reference (0.569 V against 0.539 V, operating point of ap_bias alone on a scratch deck, ff_hot). Pairs of 1/40 um hold about 0.15 V of gate-source voltage there, and the follower's offset became 4.8, 2.3 and 7.8 mV at tt, ss_cold and ff_hot.
+
+39. vcmo recovery after a reset set by the follower's transconductance
+======================================================================
+
+A closed reset ties both 30 pF outputs to vcmo, and at full scale their common mode sits several millivolts from vcmo (the common-mode loop's full-swing error), so the follower has to move 62 pF. With a 4 nA tail the recovery to within 1 mV took 1.57 ms at tt (startup bench, schematic), a time constant of about 1 ms. A larger decoupling capacitor only lengthens it, and a single-stage follower's output resistance is 1/gm whatever its gain, so the tail became 10 nA and the recovery 0.76, 0.45 and 0.70 ms at tt, ss_cold and ff_hot (``signoff sim signoff/channel.toml startup --corner tt,ss_cold,ff_hot --schematic``). While the reset stays closed, the outputs' own common-mode current loads vcmo: at ff_hot it holds 1.08 mV below its level before the reset until the reset opens, and returns within 1 mV 2.4 us after. The startup bench times the closing edge against the level at the end of the reset and prints that shift (reset_shift_mv) beside it.
+
+40. vcmo level at the corner crossings
+======================================
+
+The vcmo reference is twice the difference of a PMOS and an NMOS gate voltage, with the PMOS at four times the NMOS current density. Process moves the two kinds alike, but the difference still falls by about 60 mV from ss to ff at a fixed temperature and rises by about 60 mV from 0 to 70 C at a fixed process, and the two cancel only along the ss_cold to ff_hot diagonal. An operating point of ap_bias alone (scratch deck, iref 4 nA, a PMOS diode on idac) gave the levels of the table below.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - vcmo
+   * - tt, ss_cold, ff_hot
+     - 0.551, 0.543, 0.546 V
+   * - ss, 1.08 V, 70 C
+     - 0.606 V
+   * - ff, 1.08 V, 70 C
+     - 0.541 V
+   * - ff, 1.32 V, 0 C
+     - 0.487 V
+   * - vdda 1.32 V with vddd 1.08 V, and the reverse
+     - 0.553, 0.549 V
+
+Not mended: a level within 20 mV at the off-diagonal crossings needs a reference whose process and temperature terms cancel separately.
