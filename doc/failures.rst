@@ -327,7 +327,8 @@ With both changes, the sample bench gives 1.033, 0.956 and 1.137% at tt, ss_cold
 The comparator change and the sample bench's step limiter were not kept. On a copy of the project with both, the sample bench met its row at ss_cold (0.956% at 70 C, extracted core) and the hold bench was unchanged at every corner (0.47, 0.35 and 1.17 mV of droop at 70 C at tt, ss_cold and ff_hot), but the gain bench lost its operating point at tt and ss_cold (``signoff sim signoff/channel.toml gain --corner tt``, extracted core), and conversion_gain is met at tt without the change.
 
 33. Class-AB output steering with a dead zone for the sinks
-====================================================
+=============================================
+
 
 The offset of the core was shared out by device group on scratch copies with mm_ok=0 outside each group (``signoff sim signoff/channel.toml gm --corner tt --schematic --samples 20 -j 2``): steered sinks 34.4 mV, steered sources 4.68 mV, mirror return 4.19 mV and output cascodes 0.21 mV, against 27.7 mV for the whole core (offset budget, section 2). An operating point of the gm deck also showed that the long mirror diodes sit at 62 mV at tt and 14 mV at ff_hot, out of saturation, so at ff_hot each output unit carries 0.64 nA against 0.22 nA in a diode unit, and with the steered sink each NMOS output branch carries 1.5 nA there. That branch current sets the output resistance of 12.6 Gohm at ff_hot (gm bench, schematic).
 
@@ -386,3 +387,41 @@ The hold and sample benches share one fixture (benches/held_channel.spice). Each
 The sample bench now lowers strobe after one tick and reads 2 ms after the fall. At ff_hot, 70 C it reads 2.11% against 2%, of which the strobe's own share, with the droop of the millisecond before it carried on, is 1.12% (strobe_share_pct). The remainder is 3 ms of hold droop at 1.64 mV a millisecond.
 
 In the comparator bench, the trial operating points of the trip search failed at ss_cold through gmin and source stepping and the transient fallback in 3 of 13 trials, both with the differential changed by alter and with the circuit reset and re-read. Guesses for the level shifter and output latch made more of them fail. With an iteration limit of 1,000 (itl1) every trial converges directly, and each trial now ends with strobe low so the next operating point starts from the idle latch. The run at ss_cold then takes about 5 CPU-minutes, against 1.5 for a bench of its kind. A ramp read by 90 strobes in one transient also worked at ss_cold but took 8.4 CPU-minutes (97,787 timepoints), about 1,000 timepoints a decision of the three-comparator deck.
+=======
+37. vcmo reference sinks drew the reference current
+===================================================
+
+The first cut of the vcmo reference and follower took its sinks from iref, as 0.15/60 um reference units in series (eight for each 0.5 nA follower sink, four for each 1 nA of the follower's tail). That put about 430 um2 more lv NMOS gate on iref, and its tunnelling current left the reference diodes short of current: the dac bench at tt gave a half current of 2.67 nA at gain code 8 against 2.80 nA before (``signoff sim signoff/channel.toml dac --corner tt --schematic``). The sinks now copy a 0.5 nA share of vbp onto stacks of four 0.5/0.13 um segments, as the common-mode loop's mirrors do, and the same bench gives 2.81 nA.
+
+38. vcmo follower out of saturation at ff_hot
+=============================================
+
+With an input pair of 8/10 um at 5 nA a side, the follower's feedback device, whose gate and drain are both on vcmo, sat with 47 mV across it at ff_hot, under 4 UT, and vcmo came out 30 mV above its reference (0.569 V against 0.539 V, operating point of ap_bias alone on a scratch deck, ff_hot). Pairs of 1/40 um hold about 0.15 V of gate-source voltage there, and the follower's offset became 4.8, 2.3 and 7.8 mV at tt, ss_cold and ff_hot.
+
+39. vcmo recovery after a reset set by the follower's transconductance
+======================================================================
+
+A closed reset ties both 30 pF outputs to vcmo, and at full scale their common mode sits several millivolts from vcmo (the common-mode loop's full-swing error), so the follower has to move 62 pF. With a 4 nA tail the recovery to within 1 mV took 1.57 ms at tt (startup bench, schematic), a time constant of about 1 ms. A larger decoupling capacitor only lengthens it, and a single-stage follower's output resistance is 1/gm whatever its gain, so the tail became 10 nA and the recovery 0.76, 0.45 and 0.70 ms at tt, ss_cold and ff_hot (``signoff sim signoff/channel.toml startup --corner tt,ss_cold,ff_hot --schematic``). While the reset stays closed, the outputs' own common-mode current loads vcmo: at ff_hot it holds 1.08 mV below its level before the reset until the reset opens, and returns within 1 mV 2.4 us after. The startup bench times the closing edge against the level at the end of the reset and prints that shift (reset_shift_mv) beside it.
+
+40. vcmo level at the corner crossings
+======================================
+
+The vcmo reference is twice the difference of a PMOS and an NMOS gate voltage, with the PMOS at four times the NMOS current density. Process moves the two kinds alike, but the difference still falls by about 60 mV from ss to ff at a fixed temperature and rises by about 60 mV from 0 to 70 C at a fixed process, and the two cancel only along the ss_cold to ff_hot diagonal. An operating point of ap_bias alone (scratch deck, iref 4 nA, a PMOS diode on idac) gave the levels of the table below.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - vcmo
+   * - tt, ss_cold, ff_hot
+     - 0.551, 0.543, 0.546 V
+   * - ss, 1.08 V, 70 C
+     - 0.606 V
+   * - ff, 1.08 V, 70 C
+     - 0.541 V
+   * - ff, 1.32 V, 0 C
+     - 0.487 V
+   * - vdda 1.32 V with vddd 1.08 V, and the reverse
+     - 0.553, 0.549 V
+
+Not mended: a level within 20 mV at the off-diagonal crossings needs a reference whose process and temperature terms cancel separately.
