@@ -101,3 +101,53 @@ The plan was read by reviewers with no part in it, who worked concrete cases thr
      - minor
      - ap_dac and ap_core take vddd, and their local inverters run on it.
      - Dac bench; supply bench.
+   * - R17
+     - The output stage's mismatch gives an input-referred offset sigma of 27.7 mV at tt against a trim range of +-23.6 mV, so about 60% of channels end with trim_error.
+     - serious
+     - Not fixed yet. Three class-AB steering attempts cut the sigma to 6.5 mV at best but cost the common-mode start-up (design failures, notes 33 to 35). The offset budget document gives each device group's share.
+     - Own row offset_3sigma (gm bench, 20 samples at tt, 3 sigma at most 17 mV): 76.9 mV on the schematic, pending. Then residual_offset on the trim bench.
+   * - R18
+     - vcmo came from a string of four diodes, a gigaohm node that every reset, gate reset and sample kicked.
+     - serious
+     - vcmo is made from the reference (two PMOS and NMOS gate-voltage stages) and driven by a follower with a 10 nA tail and 2 pF of cap_cmim.
+     - Own rows vcmo_level and vcmo_recovery (startup bench): 0.552, 0.543 and 0.553 V, recovery 0.76, 0.45 and 0.70 ms at tt, ss_cold and ff_hot (schematic, ``signoff sim signoff/channel.toml startup``).
+   * - R19
+     - Benches fell back to ngspice's transient operating point at ss_cold.
+     - serious
+     - The stiff bias of R18. Startup, gain, dac, trimrange and gm reach their operating point directly at every corner (schematic).
+     - The sign-off report's notes. The supply bench at ss_cold still falls back (its row is judged at tt), pending.
+   * - R20
+     - 83 Gohm on each output makes the integrator lose about 8% over a window.
+     - serious
+     - Not fixed yet.
+     - Own rows node_current and node_slope at ff_hot (18.3 pA and 73.2 pS, extracted core, pending); the gm bench's rout_tohm at every corner.
+   * - R21
+     - The long runs do not fit CI's CPU budget.
+     - serious
+     - The comparator now arms its latch after the sample switches open. The run-time work stands with the corners of the extracted core.
+     - CPU time record of each bench and of one whole CI run (planned with the corner runs of the extracted core).
+   * - R22
+     - idac was estimated to settle over hundreds of milliseconds, and a gain-code step to disturb it.
+     - serious
+     - Simulation of the ladder line gave 4.6 to 14.6 Mohm and 2.7 to 6.2 ms of settling, so ap_dac was not changed.
+     - Own rows bias_settling (5.94, 3.60 and 7.27 ms) and gain_step_error (+0.004%, +0.027% and +0.135% at tt, ss_cold and ff_hot, schematic); conversion_gain_stepped, pending at ff_hot with conversion_gain.
+   * - R23
+     - The comparator's offset was about 1.3 mV at 3 sigma and never measured, and the trim ramp spanned only +-1.3 mV at ff_hot.
+     - serious
+     - Larger latch devices, a quarter-size tail, the latch armed after the sample opens. The trim ramp spans -3.3 to +3.1 mV at 46 /s.
+     - Own row comparator_offset: 0.873 mV at 3 sigma over 20 samples at tt (``signoff sim signoff/channel.toml comparator --corner tt --samples 20``, schematic). The trim bench with the new ramp is not run yet.
+   * - R24
+     - The sample bench never lowered the strobe, so the gate reset's kick was outside the sample step row.
+     - serious
+     - The sample bench lowers the strobe after one tick and reads 2 ms after the fall. The gate reset is released by a NOR of strobe and the tail.
+     - Own row sample_step: 1.33% at tt (70 C, extracted core), 2.11% at ff_hot and a stop at ss_cold (schematic), pending.
+   * - R25
+     - vcmo followed vdda/2, so at ff_hot the outputs left their sized range, and the held-state benches started off the loop's common mode.
+     - serious
+     - vcmo at 0.55 V from the reference (R18). The hold and sample benches start at vcmo +- 0.25 V and print the common mode's change.
+     - Hold and sample benches (cm_change_mv, 1.4 to 5.2 mV, above the 1 mV aim). The judgement at every corner stands with the corner runs of the extracted core.
+   * - R26
+     - The trim bench reads the residual as a voltage rather than as the specification counts it.
+     - minor
+     - Not fixed yet.
+     - The trim bench is to print both figures, with the corner runs of the extracted core.
