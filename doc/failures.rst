@@ -15,7 +15,7 @@ Each note gives what failed, its cause and the fix. Figures name the run that sh
 The first benches printed their figures with the bench name in front (``gm.deviation_pct = 2.4``), and signoff found no figure. signoff adds the bench name itself, so a deck prints ``deviation_pct = 2.4``. Every bench and both post-processing scripts were changed to the bare names.
 
 2. Logic levels unknown inside the control section
-===================================================
+==================================================
 
 The trim, function and gain decks computed thresholds as ``{vdd_d} / 2`` inside ``.control``, where ngspice does not expand parameters, so every measure failed and the run was void. The logic supply now reaches the control section through ``.csparam logic_high = {vdd_d}``.
 
@@ -30,7 +30,7 @@ The first whole trim run at tt (``signoff sim signoff/channel.toml trim --corner
 The first dac bench ran over 5 minutes at tt and failed in its operating point, because its own options (gmin 1e-15, reltol 1e-6) stalled the solver and one segment switch (xsega8) had its gate on an undriven net. The gate now goes to code7, the bench keeps the default tolerances with abstol 1e-15, and its 66 operating points became one DC sweep per setting (38 CPU-seconds at tt).
 
 5. Mirrors off the reference ran high at ff_hot
-================================================
+===============================================
 
 Long lv NMOS pass nanoamps with their gate only about 30 mV above the source at ff 70 C, so a diode of ordinary density sat out of saturation and its copies ran up to 45% high. A 2 um copy of a 4 um diode also gave 0.39 in place of 0.5 (narrow-width effect). Every reference unit in ap_bias became four 0.15/60 um devices in series, and every mirror uses one unit width. The common-mode loop's NMOS mirrors and the OTA's steered sinks were rebuilt the same way, as stacks of 0.5/0.13 um segments.
 
@@ -40,7 +40,7 @@ Long lv NMOS pass nanoamps with their gate only about 30 mV above the source at 
 The first cut of ap_bias left vbn unconnected, so the common-mode tails floated, and made vcn only 0.10 V at tt, which left the OTA sinks in triode. vbn got its own diode, and ap_cmfb now makes its tail bias locally from vbp. vcn is still low at ff_hot (see signoff/pending).
 
 7. Offset ladder steps broken by leg leakage at ff_hot
-=======================================================
+======================================================
 
 At ff_hot every ladder leg adds about 6 pA at its output (junction leakage and gate-overlap tunnelling of the 3 um leg drain) against an LSB of about 5 pA, so the 127 to 128 step is -4.4 LSB (dac bench, ff_hot, schematic). A cascode on each leg brings the leak only to 1.6 pA. Not mended yet: legs built from one small repeated unit would make the leak scale with weight.
 
@@ -80,7 +80,7 @@ The zero line reached its kit buffer through a 10 us ramp, which held the buffer
 Assembled in ap_channel, the transient stopped with "timestep too small" at the reset edges and at the first logic outputs, and ngspice named iref, vcmi or vdda#branch. Bisection on copies (gain and supply decks at tt, schematic) showed that the named node is incidental: Newton did not converge at any step, and the cause is the series stacks of equal-gate devices, whose inner nodes carry picoamps (the 4 x 0.15/60 um reference units and the vcn replica stack in ap_bias, the 4- and 12-segment mirrors in ap_cmfb and the steered-sink stacks in ap_ota). Merging every stack into one device of the summed length made the supply and gain runs complete (15.8 nA, 21 CPU-seconds), but it lost the reason the stacks were built (the short segments' higher threshold at ff_hot), moved the core's operating point (Gm 1.80 nS at code 8) and broke the operating point of the cmloop and trimrange benches. The stacks were kept, and the whole-channel benches run with abstol 1e-15 and chgtol 1e-16, which is slow. Attempts so far: option sets (reltol 1e-3 to 1e-4, abstol, chgtol, itl4, gmin, rshunt, trap, maxord), 10 ns edges, and merging the stacks of one, two or all three blocks. A construct without equal-gate series segments that keeps the mirror ratios at ff_hot is still owed (signoff/pending).
 
 15. Co-simulated lines switched together at the first timestep
-================================================================
+==============================================================
 
 The bridge holds every logic output low until the first accepted timestep, so the operating point at time zero had zero, cal and code7 low, and all of them switched at once 0.1 ms later, where the transient stopped. The lines that rest high after reset now leave the co-simulation wrapper inverted and pass a kit inverter, so the operating point is already the idle state.
 
@@ -327,7 +327,7 @@ With both changes, the sample bench gives 1.033, 0.956 and 1.137% at tt, ss_cold
 The comparator change and the sample bench's step limiter were not kept. On a copy of the project with both, the sample bench met its row at ss_cold (0.956% at 70 C, extracted core) and the hold bench was unchanged at every corner (0.47, 0.35 and 1.17 mV of droop at 70 C at tt, ss_cold and ff_hot), but the gain bench lost its operating point at tt and ss_cold (``signoff sim signoff/channel.toml gain --corner tt``, extracted core), and conversion_gain is met at tt without the change.
 
 33. Class-AB output steering with a dead zone for the sinks
-=============================================
+===========================================================
 
 
 The offset of the core was shared out by device group on scratch copies with mm_ok=0 outside each group (``signoff sim signoff/channel.toml gm --corner tt --schematic --samples 20 -j 2``): steered sinks 34.4 mV, steered sources 4.68 mV, mirror return 4.19 mV and output cascodes 0.21 mV, against 27.7 mV for the whole core (offset budget, section 2). An operating point of the gm deck also showed that the long mirror diodes sit at 62 mV at tt and 14 mV at ff_hot, out of saturation, so at ff_hot each output unit carries 0.64 nA against 0.22 nA in a diode unit, and with the steered sink each NMOS output branch carries 1.5 nA there. That branch current sets the output resistance of 12.6 Gohm at ff_hot (gm bench, schematic).
@@ -352,42 +352,7 @@ On a copy of note 33's design, the steered sources became twelve 0.3/1 um units 
 On the copy of note 34, the vcmfbn diode took yr less the whole of ys, so the sink and source lines split the fold currents with no gap. The startup bench gave 8.11 and 8.69 ms at tt and ss_cold. At ff_hot the common mode from both rails ended 21.4 mV high, because the steered sinks' off current (280 pA a side at ff_hot, from a single-device DC sweep of the stack with its gate at 0 V) exceeds the 60 pA that the sources carry at balance, so the loop settles with the source line partly on. The cmloop bench gave 76.5 deg and 77.7 deg and 13.0 and 16.1 mV of full-swing common-mode error at tt and ss_cold, against 10 mV. The gm bench at tt lost its nominal operating point, and 15 samples of 20 gave an offset sigma of 26.5 mV, because the loop's own mismatch now puts the sinks into conduction at balance in most samples. Not kept.
 
 None of notes 33 to 35 is kept, so the output stage is as landed and offset_3sigma reads 76.9 mV (``signoff sim signoff/channel.toml gm --corner tt --schematic --samples 20 -j 2``). The steering split needs common-mode mirrors whose matching is better than the balance share it sets (about 2% of 0.25 nA, so tens of um2 a copy rather than 0.26 um2), a steered sink that leaks under about 50 pA at ff_hot when off, and a loop gain that stays near the landed 250 Hz. The output conductance was not attacked in this round: the low branch currents of note 33 gave 0.156 Tohm at tt against the 0.7 Tohm that R20 asks for.
-=======
-41. Comparator offset three times its budget
-============================================
 
-The comparator bench had no mismatch samples. It now finds the trip point by bisection over +-3 mV in short transients, one strobe each, to 6 uV. With 20 fixed-seed samples at tt the first-cut cell gave a sigma of 1.19 mV (-2.59 to +2.02 mV), so 3.6 mV at 3 sigma against 1 mV (``signoff sim signoff/channel.toml comparator --corner tt --schematic --samples 20``). The cell's own referral had predicted 0.44 mV.
-
-Groups were measured on scratch copies with the other devices at mm_ok=0, 10 samples each on a bench holding only the trip search: input pair 0.27 mV, PMOS latch 0.19 mV, NMOS latch 0.33 mV, sample and reset switches 0.03 mV, and the rest (tail, latch resets, level shifter, output latch, timing) 0.30 mV. These add as squares to only 0.55 mV, against 1.15 mV for the same 10 samples with every device on, so the groups interacted. A waveform showed why: the latch fired on conn_b itself, and the gates had already risen 58 mV above the held output while conn was halfway down, so the bootstrapped gates drew charge from the outputs through whichever switch opened last. The switch timing, the pair and the latch then set the offset together.
-
-The attempts, each on the same 10 samples at tt with every device on:
-
-- The latch waits for a node (armed) that a 0.15/20 um PMOS charges into 37.5 fF once conn has fallen, so it fires about 0.1 us after the sample opens: 0.78 mV.
-- The NMOS latch devices at 8/8 um and the PMOS latch devices at 8/4 um (two fingers): 0.50 mV.
-- The tail at 1/0.5 um in place of 4/0.5 um, so the pair runs nearer weak inversion and has more gain before the latch engages: 0.44 mV. By group, the pair gave 0.21 mV and everything outside the pair, latches and switches 0.03 mV.
-- The NMOS latch devices at 12/12 um: 0.32 mV on the 10 samples, but 0.42 mV (3 sigma 1.25 mV) on 20.
-
-The ramp's snap to vddd was then driven from armed rather than from conn (note 43), which removes a regenerative loop around the sample's end. With that, 20 samples gave a sigma of 0.311 mV (-0.84 to +0.37 mV), 0.93 mV at 3 sigma (same command, with the trials reading one strobe each and no strobe fall). The row comparator_offset holds the comparator bench's trip point to 1 mV at 3 sigma over 20 samples at tt.
-
-42. Gate reset still kicks vcmo
-===============================
-
-The gate reset now waits for a NOR of strobe and the tail, so it closes only once the pair's sources have discharged (design review, R24). The comparator bench's held comparator holds 0.83 and 0.25 V on 30 pF with vcmo fed through 100 Mohm and 40 fF, and prints vcmo's largest excursion after the strobe falls (vcmo_kick_mv). With the reset on strobe_b it was 330 mV at tt. With the reset on the tail it is 149 mV at tt, 50.7 mV at ss_cold and 368 mV at ff_hot (``signoff sim signoff/channel.toml comparator --corner tt --schematic``, then ss_cold and ff_hot). A waveform at tt shows the rest: by the end of the strobe's millisecond the floating gates sat at 0.99 and 0.84 V, and once the tail had discharged at 0.78 and 0.62 V rather than at the sampled 0.83 and 0.25 V, so the gates gain net charge while they float with the pair conducting. That charge is not traced further. Ending the decision's evaluate phase once the latch has decided, so the gates float for microseconds rather than a millisecond, is the next attempt. The gain bench, whose loss of its operating point kept the change of note 32 out, was not run with this cell.
-
-43. Sample bench stopped at the sample's end
-============================================
-
-With the latch armed as in note 41, the sample bench at tt, 70 C still stopped with "timestep too small" at 1.1019 ms, 1.9 us after the strobe (schematic), and again at 1.1026 ms with the step limiter of note 32 in the bench. The last accepted points had the ramp at 0.50 V and conn at 1.15 V, beginning to fall, after steps of 0.3 to 0.5 us on the linear ramp. The ramp's pull-up to vddd was gated by conn, so the sample's end was a regenerative loop (conn falls, the ramp is pulled up, conn falls faster) entered from a long step. The pull-up is now gated by the inverse of armed, which rises about 0.1 us later through a weak device, so conn falls at the ramp's own rate. The same run then went through: 1.37% at tt, 70 C (``signoff sim signoff/channel.toml sample --corner tt --schematic``). The change also brought the comparator's offset from 0.42 to 0.31 mV sigma (note 41). At ss_cold, 70 C the sample bench still stops, at 1.10295 ms, 2.95 us after the strobe, with iref named, and the step limiter is not kept.
-
-44. Held-state benches and the comparator bench at the corners
-==============================================================
-
-The hold and sample benches share one fixture (benches/held_channel.spice). Each reads vcmo from the clamped operating point, sets the held outputs to vcmo + 0.25 and vcmo - 0.25 V and starts again, and prints the common mode's change over its judged interval. The common mode still moves by 3.08 mV over the hold bench's millisecond at tt, 27 C (1.69 mV at 70 C), -1.73 and 3.02 mV at ss_cold at 0 and 70 C, and -1.36 mV at ff_hot, against under 1 mV in design review, R25 (``signoff sim signoff/channel.toml hold --corner tt --schematic``, then ss_cold and ff_hot). The held state started about 0.595, 0.515 and 0.656 V at tt, ss_cold (0 C) and ff_hot, which is vcmo at those corners.
-
-The sample bench now lowers strobe after one tick and reads 2 ms after the fall. At ff_hot, 70 C it reads 2.11% against 2%, of which the strobe's own share, with the droop of the millisecond before it carried on, is 1.12% (strobe_share_pct). The remainder is 3 ms of hold droop at 1.64 mV a millisecond.
-
-In the comparator bench, the trial operating points of the trip search failed at ss_cold through gmin and source stepping and the transient fallback in 3 of 13 trials, both with the differential changed by alter and with the circuit reset and re-read. Guesses for the level shifter and output latch made more of them fail. With an iteration limit of 1,000 (itl1) every trial converges directly, and each trial now ends with strobe low so the next operating point starts from the idle latch. The run at ss_cold then takes about 5 CPU-minutes, against 1.5 for a bench of its kind. A ramp read by 90 strobes in one transient also worked at ss_cold but took 8.4 CPU-minutes (97,787 timepoints), about 1,000 timepoints a decision of the three-comparator deck.
-=======
 37. vcmo reference sinks drew the reference current
 ===================================================
 
@@ -425,3 +390,38 @@ The vcmo reference is twice the difference of a PMOS and an NMOS gate voltage, w
      - 0.553, 0.549 V
 
 Not mended: a level within 20 mV at the off-diagonal crossings needs a reference whose process and temperature terms cancel separately.
+
+41. Comparator offset three times its budget
+============================================
+
+The comparator bench had no mismatch samples. It now finds the trip point by bisection over +-3 mV in short transients, one strobe each, to 6 uV. With 20 fixed-seed samples at tt the first-cut cell gave a sigma of 1.19 mV (-2.59 to +2.02 mV), so 3.6 mV at 3 sigma against 1 mV (``signoff sim signoff/channel.toml comparator --corner tt --schematic --samples 20``). The cell's own referral had predicted 0.44 mV.
+
+Groups were measured on scratch copies with the other devices at mm_ok=0, 10 samples each on a bench holding only the trip search: input pair 0.27 mV, PMOS latch 0.19 mV, NMOS latch 0.33 mV, sample and reset switches 0.03 mV, and the rest (tail, latch resets, level shifter, output latch, timing) 0.30 mV. These add as squares to only 0.55 mV, against 1.15 mV for the same 10 samples with every device on, so the groups interacted. A waveform showed why: the latch fired on conn_b itself, and the gates had already risen 58 mV above the held output while conn was halfway down, so the bootstrapped gates drew charge from the outputs through whichever switch opened last. The switch timing, the pair and the latch then set the offset together.
+
+The attempts, each on the same 10 samples at tt with every device on:
+
+- The latch waits for a node (armed) that a 0.15/20 um PMOS charges into 37.5 fF once conn has fallen, so it fires about 0.1 us after the sample opens: 0.78 mV.
+- The NMOS latch devices at 8/8 um and the PMOS latch devices at 8/4 um (two fingers): 0.50 mV.
+- The tail at 1/0.5 um in place of 4/0.5 um, so the pair runs nearer weak inversion and has more gain before the latch engages: 0.44 mV. By group, the pair gave 0.21 mV and everything outside the pair, latches and switches 0.03 mV.
+- The NMOS latch devices at 12/12 um: 0.32 mV on the 10 samples, but 0.42 mV (3 sigma 1.25 mV) on 20.
+
+The ramp's snap to vddd was then driven from armed rather than from conn (note 43), which removes a regenerative loop around the sample's end. With that, 20 samples gave a sigma of 0.311 mV (-0.84 to +0.37 mV), 0.93 mV at 3 sigma (same command, with the trials reading one strobe each and no strobe fall). The row comparator_offset holds the comparator bench's trip point to 1 mV at 3 sigma over 20 samples at tt.
+
+42. Gate reset still kicks vcmo
+===============================
+
+The gate reset now waits for a NOR of strobe and the tail, so it closes only once the pair's sources have discharged (design review, R24). The comparator bench's held comparator holds 0.83 and 0.25 V on 30 pF with vcmo fed through 100 Mohm and 40 fF, and prints vcmo's largest excursion after the strobe falls (vcmo_kick_mv). With the reset on strobe_b it was 330 mV at tt. With the reset on the tail it is 149 mV at tt, 50.7 mV at ss_cold and 368 mV at ff_hot (``signoff sim signoff/channel.toml comparator --corner tt --schematic``, then ss_cold and ff_hot). A waveform at tt shows the rest: by the end of the strobe's millisecond the floating gates sat at 0.99 and 0.84 V, and once the tail had discharged at 0.78 and 0.62 V rather than at the sampled 0.83 and 0.25 V, so the gates gain net charge while they float with the pair conducting. That charge is not traced further. Ending the decision's evaluate phase once the latch has decided, so the gates float for microseconds rather than a millisecond, is the next attempt. The gain bench, whose loss of its operating point kept the change of note 32 out, was not run with this cell.
+
+43. Sample bench stopped at the sample's end
+============================================
+
+With the latch armed as in note 41, the sample bench at tt, 70 C still stopped with "timestep too small" at 1.1019 ms, 1.9 us after the strobe (schematic), and again at 1.1026 ms with the step limiter of note 32 in the bench. The last accepted points had the ramp at 0.50 V and conn at 1.15 V, beginning to fall, after steps of 0.3 to 0.5 us on the linear ramp. The ramp's pull-up to vddd was gated by conn, so the sample's end was a regenerative loop (conn falls, the ramp is pulled up, conn falls faster) entered from a long step. The pull-up is now gated by the inverse of armed, which rises about 0.1 us later through a weak device, so conn falls at the ramp's own rate. The same run then went through: 1.37% at tt, 70 C (``signoff sim signoff/channel.toml sample --corner tt --schematic``). The change also brought the comparator's offset from 0.42 to 0.31 mV sigma (note 41). At ss_cold, 70 C the sample bench still stops, at 1.10295 ms, 2.95 us after the strobe, with iref named, and the step limiter is not kept.
+
+44. Held-state benches and the comparator bench at the corners
+==============================================================
+
+The hold and sample benches share one fixture (benches/held_channel.spice). Each reads vcmo from the clamped operating point, sets the held outputs to vcmo + 0.25 and vcmo - 0.25 V and starts again, and prints the common mode's change over its judged interval. The common mode still moves by 3.08 mV over the hold bench's millisecond at tt, 27 C (1.69 mV at 70 C), -1.73 and 3.02 mV at ss_cold at 0 and 70 C, and -1.36 mV at ff_hot, against under 1 mV in design review, R25 (``signoff sim signoff/channel.toml hold --corner tt --schematic``, then ss_cold and ff_hot). The held state started about 0.595, 0.515 and 0.656 V at tt, ss_cold (0 C) and ff_hot, which is vcmo at those corners.
+
+The sample bench now lowers strobe after one tick and reads 2 ms after the fall. At ff_hot, 70 C it reads 2.11% against 2%, of which the strobe's own share, with the droop of the millisecond before it carried on, is 1.12% (strobe_share_pct). The remainder is 3 ms of hold droop at 1.64 mV a millisecond.
+
+In the comparator bench, the trial operating points of the trip search failed at ss_cold through gmin and source stepping and the transient fallback in 3 of 13 trials, both with the differential changed by alter and with the circuit reset and re-read. Guesses for the level shifter and output latch made more of them fail. With an iteration limit of 1,000 (itl1) every trial converges directly, and each trial now ends with strobe low so the next operating point starts from the idle latch. The run at ss_cold then takes about 5 CPU-minutes, against 1.5 for a bench of its kind. A ramp read by 90 strobes in one transient also worked at ss_cold but took 8.4 CPU-minutes (97,787 timepoints), about 1,000 timepoints a decision of the three-comparator deck.
