@@ -7,7 +7,7 @@ NGSPICE  ?= ngspice
 RTL      := rtl/ap_ctrl.sv rtl/ap_ctrl_seq.sv rtl/ap_ctrl_cosim.sv
 CONFIGS  := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all build rtl lint function crossings layout plots test pytest signoff pending clean
+.PHONY: all build rtl lint rtl-test function crossings layout plots test pytest signoff pending clean
 
 all: build function
 
@@ -36,6 +36,10 @@ $(eval $(call cosim_image,function,1))
 
 lint:
 	verilator --lint-only -Wall --timing --top-module ap_ctrl_cosim $(RTL)
+
+# logic benches in Icarus; fails on any failed check
+rtl-test:
+	$(PYTHON) rtl/tb/run.py --strict
 
 # typical function run: 8 coefficients and the cosine error
 function: rtl

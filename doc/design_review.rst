@@ -25,7 +25,7 @@ The plan was read by reviewers with no part in it, who worked concrete cases thr
      - At ff_hot the trim step is 5.6 mV at the output and the comparator trips at +2 mV, so a sign-only scan ends a whole step off and the residual reaches 12 to 13 mV with ladder DNL.
      - serious
      - The scan starts with a window at the SAR result and ends with a midpoint window (200 ticks at code c, 200 at c + 1) that keeps the nearer code. The comparator is sized for 1 mV at 3 sigma and counted twice. Offset ladder DNL sigma at most 0.25 LSB.
-     - Trim bench on the whole channel with the logic in co-simulation, 6 mismatch samples at each corner (residual_offset). Planned: directed logic-bench cases and the model's search over 1000 draws.
+     - Trim bench on the whole channel with the logic in co-simulation, 6 mismatch samples at each corner (residual_offset). Logic bench (logic_bench): directed cases for comparator offsets of +2 and -2 mV, trip points 0.1 and 0.9 of a step past a code, both scan directions and the nearer code kept, 0 failures in `signoff sim signoff/channel.toml rtl`. Planned: the model's search over 1000 draws.
    * - R2
      - Started from the top rail with only the PMOS sources steered, the outputs fall on the 0.19 nA mirror sink alone and take about 100 ms to settle.
      - serious
@@ -45,7 +45,7 @@ The plan was read by reviewers with no part in it, who worked concrete cases thr
      - With three states, the logic returns to idle after a window, asserts zero and wipes the coefficient before the MCU reads it.
      - minor
      - Four states. Hold keeps cal asserted and zero released until the next start or trim.
-     - Function bench reads each coefficient in hold and reports a read taken with zero asserted (read_in_reset). Planned: logic-bench sequence case.
+     - Function bench reads each coefficient in hold and reports a read taken with zero asserted (read_in_reset). Logic bench case hold_zero_low_until_start: zero stays low and cal high for 2000 ticks after a window and rises only after the next start, passed in `signoff sim signoff/channel.toml rtl`.
    * - R6
      - 1/f noise moves the input offset by about 73 uV across the 6 s search, which transient runs cannot show.
      - minor

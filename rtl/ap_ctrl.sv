@@ -49,12 +49,52 @@ module ap_ctrl #(
     logic [7:0]  low_code;
     logic        sampling;
 
-    // comparator read for the search, in the tick after the strobe
+    // reset synchroniser
+    logic [1:0]  reset_sync;
+    logic        rst_sync_n;
+
+    always_ff @(posedge clk or negedge rst_n) begin
+        if (!rst_n)
+            reset_sync <= '0;
+        else
+            reset_sync <= {reset_sync[0], 1'b1};
+    end
+
+    assign rst_sync_n = reset_sync[1];
+
+    // request synchronisers and rising edges, bits {sample, trim, start}
+    logic [2:0]  request_meta;
+    logic [2:0]  request_sync;
+    logic [2:0]  request_last;
+    logic [2:0]  request_rise;
+    logic        start_request;
+    logic        trim_request;
+    logic        sample_request;
+
+    always_ff @(posedge clk or negedge rst_sync_n) begin
+        if (!rst_sync_n) begin
+            request_meta <= '0;
+            request_sync <= '0;
+            request_last <= '0;
+        end else begin
+            request_meta <= {sample, trim, start};
+            request_sync <= request_meta;
+            request_last <= request_sync;
+        end
+    end
+
+    assign request_rise   = request_sync & ~request_last;
+    assign start_request  = request_rise[0];
+    assign trim_request   = request_rise[1];
+    assign sample_request = request_rise[2];
+
+    // The comparator settles inside its strobe tick and holds its decision,
+    // and cmp is read only at the end of that tick, so it is not synchronised.
     logic read_high;
     assign read_high = cmp;
 
-    always_ff @(posedge clk or negedge rst_n) begin
-        if (!rst_n) begin
+    always_ff @(posedge clk or negedge rst_sync_n) begin
+        if (!rst_sync_n) begin
             state      <= IDLE;
             phase      <= PH_ZERO;
             stage      <= SAR;
@@ -78,14 +118,14 @@ module ap_ctrl #(
                 strobe   <= 1'b0;
                 sampling <= 1'b0;
                 sign     <= cmp;
-            end else if (sample && state != TRIM) begin
+            end else if (sample_request && state != TRIM) begin
                 strobe   <= 1'b1;
                 sampling <= 1'b1;
             end
 
             case (state)
                 IDLE, HOLD: begin
-                    if (trim) begin
+                    if (trim_request) begin
                         state      <= TRIM;
                         stage      <= SAR;
                         phase      <= PH_ZERO;
@@ -100,7 +140,7 @@ module ap_ctrl #(
                         trim_error <= 1'b0;
                         strobe     <= 1'b0;
                         sampling   <= 1'b0;
-                    end else if (start) begin
+                    end else if (start_request) begin
                         state <= WINDOW;
                         phase <= PH_ZERO;
                         ticks <= '0;

@@ -27,6 +27,11 @@ module ap_ctrl_seq #(
     localparam int RAMP_TURN    = 8;
     localparam int RAMP_END     = 24;
 
+    // ap_ctrl acts on a request two ticks after it rises, behind its
+    // synchroniser, so every request leaves that much early and the channel
+    // sees each step of the sequence on the same tick as before.
+    localparam int SYNC_TICKS   = 2;
+
     logic        rst_n;
     logic        start;
     logic        trim;
@@ -36,6 +41,7 @@ module ap_ctrl_seq #(
     logic        ramp_up;
     logic        ramp_down;
     int          tick;
+    int          request_tick;
 
     logic        zero, cal, strobe, busy, done, sign, trim_error;
     logic [7:0]  code;
@@ -60,6 +66,7 @@ module ap_ctrl_seq #(
     // window number and tick within its integration
     int window_index;
     int window_tick;
+    assign request_tick = tick + SYNC_TICKS;
     always_comb begin
         window_index = -1;
         window_tick  = -1;
@@ -90,27 +97,30 @@ module ap_ctrl_seq #(
     always @(posedge clk) begin
         tick   <= tick + 1;
         rst_n  <= tick >= RESET_TICKS;
-        trim   <= tick == TRIM_TICK;
+        trim   <= request_tick == TRIM_TICK;
         start  <= 1'b0;
         sample <= 1'b0;
         mark   <= 1'b0;
 
         if (SEQUENCE == 1) begin
-            if (window_index >= 0 && window_tick == -LEAD_TICKS)
+            if (request_tick >= FIRST_WINDOW && (request_tick - FIRST_WINDOW) % WINDOW_SPAN == 0
+                && (request_tick - FIRST_WINDOW) / WINDOW_SPAN <= 7)
                 start <= 1'b1;
             if (window_index >= 0 && window_tick >= 0 && window_tick < 400)
                 basis <= (window_tick % 200) < 100;
             if (window_index >= 0 && window_tick == READ_TICK)
                 mark <= 1'b1;
         end else begin
-            if (tick == FIRST_WINDOW || tick == RAMP_WINDOW)
+            if (request_tick == FIRST_WINDOW || request_tick == RAMP_WINDOW)
                 start <= 1'b1;
             if (tick == FIRST_WINDOW + READ_TICK + LEAD_TICKS)
                 mark <= 1'b1;
+            if (window_index == 0 && window_tick + SYNC_TICKS >= RAMP_TURN
+                && window_tick + SYNC_TICKS < RAMP_END)
+                sample <= window_tick[0] == 1'b0;
             if (window_index == 0 && window_tick >= 0 && window_tick < RAMP_END) begin
                 ramp_down <= window_tick < RAMP_TURN;
                 ramp_up   <= window_tick >= RAMP_TURN;
-                sample    <= window_tick >= RAMP_TURN && window_tick[0] == 1'b0;
             end else begin
                 ramp_down <= 1'b0;
                 ramp_up   <= 1'b0;

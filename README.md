@@ -43,7 +43,7 @@ The tables below give each row at each corner. Every figure comes from one whole
 | function_typical | at most 5% | 1.30% on the schematic (`signoff sim signoff/channel.toml function --corner tt`, design failures, note 19); the extracted run timed out | judged at tt | judged at tt | schematic | pending |
 | function | at most 5% | as function_typical | operating point lost | timed out | extracted | pending |
 | model_agreement | at most 5% | not built | not built | not built | model | pending |
-| logic_bench, logic_reset | 0 | not built | no corners | no corners | logic | pending |
+| logic_bench, logic_reset | 0 | 0 failures in 24 checks, 0 unknown outputs (`signoff sim signoff/channel.toml rtl`) | no corners | no corners | logic, Icarus | met |
 | flow rows | slack at least 0, no violation | not built | no corners | no corners | logic | pending |
 
 The rows below are the project's own, kept from the design review.
@@ -63,7 +63,21 @@ The rows below are the project's own, kept from the design review.
 
 The coefficient is held on two unbuffered 30 pF capacitors, so the MCU's ADC may load each output with at most 0.3 pF and 1 pA at 70 C. A larger sampling capacitor shares away more than 1% of the coefficient, and such an ADC must read through a buffer on the MCU side. The MCU reads the coefficient before it samples the sign, because a sign read shares the held charge with the comparator's input gates (at most 2% at full scale). The gain, hold, supply, trim and function benches carry this load on each output.
 
-## 4. Layout
+## 4. Logic interface
+
+ap_ctrl runs on the MCU's 1 kHz tick (clk). The MCU drives start, trim and sample from its own clock domain. Each request passes a two-stage synchroniser and acts on its rising edge, so it must stay high for at least 2 ticks, and low for at least 2 ticks before it rises again. A request that is held high acts once. rst_n is asserted asynchronously, needs no running clock, and is released through a two-stage synchroniser, so the logic leaves reset on the second tick edge after rst_n rises. A request that is already high then counts as rising.
+
+The table below gives the effect of each request in each state. A dropped request is not kept pending, so the MCU waits for busy to fall and raises the request again.
+
+| Request | Idle or hold | Window | Trim | Response |
+|---|---|---|---|---|
+| start | one window | dropped | dropped | busy rises 2 to 3 ticks after the request; zero for 2 ticks, then 400 ticks of integration; then hold with done set |
+| trim | offset search | dropped | dropped | busy rises 2 to 3 ticks after the request; at most 14 windows (about 5.7 s); then idle with done set, and trim_error if the scan failed |
+| sample | one decision | one decision | dropped | strobe high for one tick, from 2 to 3 ticks after the request; sign holds the decision from the end of that tick |
+
+done is cleared when a start or trim is taken. A start and a trim that rise together run the trim. The comparator line cmp has no synchroniser, because it is read only at the end of a strobe tick, when the comparator has settled and holds its decision.
+
+## 5. Layout
 
 ap_core (the OTA, the common-mode loop and both ladders, 350 devices) is drawn by layout/ap_core.py, a short KLayout script that reads the core's SPICE files and places the kit's PCells in rows: the input pair as an A-B-B-A array with a dummy at each end, the mirror units as two interleaved rows with their copies in the middle and dummies at the ends, the ladder units in rows with dummies, and the rest by kind. Each row has a wiring channel of Metal3 tracks below and above it, joined across rows by Metal4 trunks. The core measures 448 um by 357 um.
 
@@ -71,7 +85,7 @@ ap_core (the OTA, the common-mode loop and both ladders, 350 devices) is drawn b
 
 signoff/core.toml runs DRC, LVS and the trim range row on the core alone, and signoff/channel.toml names the same layout, so every channel bench that holds ap_core simulates its extracted netlist (capacitance only).
 
-## 5. Verification
+## 6. Verification
 
 Each configuration carries planted faults, each a patch applied to a copy of the project whose first lines say that it is a deliberate test bug.
 
@@ -79,10 +93,33 @@ Each configuration carries planted faults, each a patch applied to a copy of the
 |---|---|---|
 | Segment 1 of the offset ladder drawn with its two switch drains exchanged (tests/faults/layout_swapped_segment.patch) | core | trim_range on the extracted core |
 | The second device of the pair's series degeneration string takes its gate from ip instead of in (tests/faults/ota_degeneration_gate.patch) | channel | gm_flatness |
+| The midpoint window's decision in ap_ctrl is inverted, so the search keeps the other code of the pair (tests/faults/ctrl_midpoint_sign.patch) | channel | logic_bench (11 failures in `signoff sim signoff/channel.toml rtl` on a patched copy) |
 
 The block benches were also run once at the corner crossings that the specification's ranges allow (slow and hot, fast at low supply and hot, fast and cold, passives against transistors, and the two supplies 0.24 V apart both ways). doc/crossings.rst gives every figure, and the misses stand in signoff/pending.
 
-## 6. Use
+## 7. Logic bench
+
+The logic is simulated in Icarus by two benches in rtl/tb/, which rtl/tb/run.py compiles and runs as the command bench rtl of signoff/channel.toml. The driver fails when a bench does not compile, stops with an error, or prints no summary or one that disagrees with its FAIL lines.
+
+The self-checking bench (ap_ctrl_tb) drives ap_ctrl from a behavioural channel. A window at code c gives 4.9 mV x (c - 128 - offset) at the output, with the offset in codes, and the comparator decides 100 us after its strobe edge against its own offset. The search settles on the comparator's trip point, so the expected code is the one nearest 128 + offset + comparator offset / 4.9 mV. A fixed trip point always leaves the SAR just below it, so the downward scans move the offset once the SAR is done, as slow drift can. MCU requests rise off the tick grid and stay high for the 2 ticks that the interface asks for. Each case prints a PASS or FAIL line, and the bench prints the count of failed cases as rtl.failures. The cases are listed below.
+
+| Cases | Checked |
+|---|---|
+| window_2_zero_400_integrate, hold_zero_low_until_start | zero for 2 ticks, 400 ticks of integration, then hold with zero low and cal high for 2000 ticks until the next start |
+| sample_in_hold_positive, sample_in_hold_negative | one strobe tick in hold, sign of the held output, zero stays low |
+| start_taken_third_tick, held_start_acts_once, sample_high_at_release_acts_once | request latency, and one action for a request that stays high |
+| start_and_trim_dropped_in_window, start_and_sample_dropped_in_trim, trim_wins_over_start | requests while busy, and a start and trim together |
+| trim_up_trip_0p1, trim_up_trip_0p9, trim_down_trip_0p1, trim_down_trip_0p9 | nearest code kept in both scan directions, trip point 0.1 and 0.9 of a step past a code |
+| trim_comparator_plus_2mv, trim_comparator_minus_2mv | nearest code to the trip point with a comparator offset of +2 and -2 mV |
+| trim_error_top, trim_error_bottom, trim_error_four_steps_up, trim_error_four_steps_down | trim_error at both ends of the range and after four scan steps with no change of sign |
+| trim_change_on_fourth_step_up, trim_top_code_kept, trim_bottom_code_kept | no trim_error when the sign changes on the fourth step, or when code 255 or 0 is the nearest |
+| reset_in_trim_to_idle_at_once | rst_n during a trim returns every output to its idle value before the next tick |
+
+Every trim case also checks that cal stays asserted, that the search ends in idle with done set, and that it takes at most 14 windows. The reset test (ap_ctrl_reset_tb) asserts rst_n before any clock with every input unknown, releases it with the requests low, runs a trim on fixed-seed random decisions and a sample, and resets again in a window. It counts every output bit that is ever unknown as rtl.unknown_outputs.
+
+`make rtl-test` runs both benches and fails on any failed check.
+
+## 8. Use
 
 Two commands serve a fresh machine:
 
@@ -90,10 +127,11 @@ Two commands serve a fresh machine:
 |---|---|
 | `make` | builds the logic and the core's layout and runs the typical function run, printing the 8 coefficients and the cosine error |
 | `make test` | the project's pytest, then `signoff run` whole on each configuration in signoff/, then the pending list |
+| `make rtl-test` | the logic benches in Icarus (section 7) |
 | `make layout` | draws ap_core into build/gds/ap_core.gds (the GDS is never committed) |
 | `make plots` | redraws the committed picture of the core's layout, doc/ap_core_layout.png |
 | `make crossings` | the block benches at the corner crossings, once, outside CI (results in doc/crossings.rst) |
 
-The project needs the `signoff` command, which is installed on the machine with ngspice 45, Verilator and KLayout; the co-simulated logic is a Verilator image that ngspice's vlnggen script builds. Only a last line of SIGNOFF PASS from `signoff run` is signed off. SIGNOFF OPEN means that every failing item stands in signoff/pending, with its reason. `.ci/run` installs what the run uses and calls `make test`.
+The project needs the `signoff` command, which is installed on the machine with ngspice 45, Verilator, Icarus Verilog and KLayout; the co-simulated logic is a Verilator image that ngspice's vlnggen script builds. Only a last line of SIGNOFF PASS from `signoff run` is signed off. SIGNOFF OPEN means that every failing item stands in signoff/pending, with its reason. `.ci/run` installs what the run uses and calls `make test`.
 
 While designing, one bench runs at one corner with `signoff sim signoff/channel.toml BENCH --corner tt`.
