@@ -6,23 +6,25 @@ supply: analog supply current while integrating, averaged over a transient
 .include $ROOT/cells/ap_channel.spice
 
 * ---- supplies and reference
-* vdda ramps up in 100 us, so the bias start-up is part of the run
-vdda vdda 0 pwl(0 0 100u {vdd})
-vddd vddd 0 {vdd_d}
+* Every supply and the input common mode ramp from 0 in 1 ms, so the run
+* starts from a powered-down channel and the bias start-up is part of it.
+* With vddd up and vdda at 0, the operating point failed at ss_cold.
+vdda vdda 0 pwl(0 0 1m {vdd})
+vddd vddd 0 pwl(0 0 1m {vdd_d})
 vssa vssa 0 0
-vref_supply ref_supply 0 {vdd}
+vref_supply ref_supply 0 pwl(0 0 1m {vdd})
 .include $ROOT/benches/reference.spice
 
 * ---- input: 20 mV DC differential, 10 kohm sources
-binp inp_src 0 v = {vicm} + 10m
-binn inn_src 0 v = {vicm} - 10m
-vcm  cm_src  0 {vicm}
+vcm  cm_src  0 pwl(0 0 1m {vicm})
+binp inp_src 0 v = v(cm_src) + 10m
+binn inn_src 0 v = v(cm_src) - 10m
 rinp inp_src inp  10k
 rinn inn_src inn  10k
 rcm  cm_src  vcmi 10k
 
 * ---- MCU lines through kit buffers, 10 ns edges as from a port pin
-vzero_in zero_in 0 pwl(0 {vdd_d} 2m {vdd_d} 2.00001m 0)
+vzero_in zero_in 0 pwl(0 0 1m {vdd_d} 2m {vdd_d} 2.00001m 0)
 xbuf_zero zero zero_in vddd vssa sg13g2_buf_1
 xtie_hi logic_hi vddd vssa sg13g2_tiehi
 xtie_lo logic_lo vddd vssa sg13g2_tielo
