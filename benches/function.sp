@@ -10,16 +10,20 @@
 .param amplitude = 10m
 
 * ---- supplies and reference
-vdda vdda 0 {vdd}
-vddd vddd 0 {vdd_d}
+* Every supply and the input common mode ramp from 0 in 1 ms, so the run
+* starts from a powered-down channel. With the supplies up at the start, the
+* operating point failed in some mismatch samples at ss_cold.
+vdda vdda 0 pwl(0 0 1m {vdd})
+vddd vddd 0 pwl(0 0 1m {vdd_d})
 vssa vssa 0 0
-vref_supply ref_supply 0 {vdd}
+vref_supply ref_supply 0 pwl(0 0 1m {vdd})
+vcm_ramp cm_ramp 0 pwl(0 0 1m {vicm})
 .include $ROOT/benches/reference.spice
 
 * ---- input: 20 mV differential sinusoid, 10 kohm sources
-bcm  cm_src  0 v = {vicm}
-binp inp_src 0 v = {vicm} + {amplitude} * sin(2 * pi * 5 * (time - {t_phase0}))
-binn inn_src 0 v = {vicm} - {amplitude} * sin(2 * pi * 5 * (time - {t_phase0}))
+bcm  cm_src  0 v = v(cm_ramp)
+binp inp_src 0 v = v(cm_ramp) + {amplitude} * sin(2 * pi * 5 * (time - {t_phase0}))
+binn inn_src 0 v = v(cm_ramp) - {amplitude} * sin(2 * pi * 5 * (time - {t_phase0}))
 rcm  cm_src  vcmi 10k
 rinp inp_src inp  10k
 rinn inn_src inn  10k

@@ -11,34 +11,38 @@
 .param amplitude = 10m
 
 * ---- supplies and reference
+* Every supply and the input common mode ramp from 0 in 1 ms, and the first
+* window opens 12 ms later, after the bias has settled. Each run then starts
+* from a powered-down channel, whose operating point is plain; the channel
+* held at a code's operating point failed to converge at tt on the extracted
+* core.
 * Every bench source is a Norton equivalent, a current source across its own
 * resistance. A voltage source puts its branch current in the matrix, and
 * with nanoamps through it that current met its tolerance too rarely after a
 * fast edge, so runs stopped with "timestep too small" (design failures,
 * note 29).
-idda         0 vdda {vdd}            $ 1 ohm supplies
+idda         0 vdda pwl(0 0 1m {vdd})    $ 1 ohm supplies
 rdda         vdda 0 1
-iddd         0 vddd {vdd_d}
+iddd         0 vddd pwl(0 0 1m {vdd_d})
 rddd         vddd 0 1
 rssa         vssa 0 1
-iref_supply  0 ref_supply {vdd}
+iref_supply  0 ref_supply pwl(0 0 1m {vdd})
 rref_supply  ref_supply 0 1
-iref         ref_supply iref {iref}
-rref         ref_supply iref 100g    $ output resistance of the reference
-cref         iref vssa 1p            $ reference pin and its line
+.include $ROOT/benches/reference.spice
 
 * ---- input: +20 mV in the first window, -20 mV in the second, 10 kohm sources
-vdm_src      dm 0 pwl(0 {amplitude} 402.9m {amplitude} 403m {-amplitude})
-icm          0 vcmi {vicm / 1e4}
+vcm_ramp     cm_ramp 0 pwl(0 0 1m {vicm})
+vdm_src      dm 0 pwl(0 {amplitude} 412.9m {amplitude} 413m {-amplitude})
+bcm          0 vcmi i = v(cm_ramp) / 1e4
 rcm          vcmi 0 10k
-binp         0 inp i = ({vicm} + v(dm)) / 1e4
+binp         0 inp i = (v(cm_ramp) + v(dm)) / 1e4
 rinp         inp 0 10k
-binn         0 inn i = ({vicm} - v(dm)) / 1e4
+binn         0 inn i = (v(cm_ramp) - v(dm)) / 1e4
 rinn         inn 0 10k
 
 * ---- MCU lines through kit buffers (1 kohm port pins, 10 ns edges)
-izero_in     0 zero_in pwl(0 {vdd_d / 1e3} 2m {vdd_d / 1e3} 2.00001m 0 402m 0
-+                          402.00001m {vdd_d / 1e3} 404m {vdd_d / 1e3} 404.00001m 0)
+izero_in     0 zero_in pwl(0 {vdd_d / 1e3} 12m {vdd_d / 1e3} 12.00001m 0 412m 0
++                          412.00001m {vdd_d / 1e3} 414m {vdd_d / 1e3} 414.00001m 0)
 rzero_in     zero_in 0 1k
 xbuf_zero    zero zero_in vddd vssa sg13g2_buf_1
 xtie_hi      logic_hi vddd vssa sg13g2_tiehi
@@ -54,7 +58,7 @@ rgain3       gain3_in 0 1k
 
 * code step: while step_window is high each line carries its level plus its
 * delta, which is zero except in the stepped run
-vstep_window step_window 0 pwl(0 1 1.99m 1 1.99001m 0 402.5m 0 402.50001m 1 403.99m 1 403.99001m 0)
+vstep_window step_window 0 pwl(0 1 11.99m 1 11.99001m 0 412.5m 0 412.50001m 1 413.99m 1 413.99001m 0)
 vdelta0      delta0 0 0
 vdelta1      delta1 0 0
 vdelta2      delta2 0 0
@@ -68,11 +72,8 @@ xbuf_gain1   gain1 gain1_in vddd vssa sg13g2_buf_1
 xbuf_gain2   gain2 gain2_in vddd vssa sg13g2_buf_1
 xbuf_gain3   gain3 gain3_in vddd vssa sg13g2_buf_1
 
-* ---- MCU load on each output, 0.3 pF and 1 pA
-cload_p outp vssa 0.3p
-cload_n outn vssa 0.3p
-iload_p outp vssa 1p
-iload_n outn vssa 1p
+* ---- MCU load on each output
+.include $ROOT/benches/mcu_load.spice
 
 * ---- channel: basis straight, cal and strobe low, offset code 128
 xchannel inp inn vcmi outp outn iref logic_hi logic_lo zero logic_lo
@@ -85,17 +86,12 @@ xchannel inp inn vcmi outp outn iref logic_hi logic_lo zero logic_lo
 * below ngspice's default of 1 pA.
 .options abstol=1e-15 chgtol=1e-16
 
-* Without a guess for the reference and vcmo the operating point fails at
-* ss_cold, and the run starts from a channel at 0 V.
-.nodeset v(iref)=0.3 v(xchannel.vcmo)=0.55
-
 .control
 set num_threads=1
 save v(outp) v(outn) v(gain0) v(gain1) v(gain2) v(gain3)
 * results live in the const plot, so they are made before the first analysis
 let best = 0
 let best_code = 0
-let settled_vout = 0
 let half = logic_high / 2
 let codes = vector(4)
 let outputs = vector(4)
@@ -116,10 +112,10 @@ while run_index < runs
     alter igain$bit dc = $&level
     let weight = weight / 2
   end
-  tran 10m 804.5m 0 10m
+  tran 10m 814.5m 0 10m
   let vdiff = v(outp) - v(outn)
-  meas tran v_plus find vdiff at=402m
-  meas tran v_minus find vdiff at=804m
+  meas tran v_plus find vdiff at=412m
+  meas tran v_minus find vdiff at=814m
   let vout = (v_plus - v_minus) / 2
   let outputs[run_index] = vout
   echo "run_code$&run_index = $&code"
@@ -145,7 +141,9 @@ while run_index < runs
   let run_index = run_index + 1
 end
 
-* ---- best code, nearest 0.5 V with a tie to the lower code, as post.gain_pick
+* ---- best code for the stepped run
+* The deck must choose it before the run ends. post.gain_pick makes the same
+* choice from the printed runs and fails if the stepped code differs.
 let best = 0
 let run_index = 1
 while run_index < runs
@@ -162,7 +160,6 @@ while run_index < runs
   let run_index = run_index + 1
 end
 let best_code = codes[best]
-let settled_vout = outputs[best]
 
 * ---- best code entered by a step of every bit just before each window
 reset
@@ -180,23 +177,21 @@ foreach bit 3 2 1 0
   alter vdelta$bit dc = $&delta
   let weight = weight / 2
 end
-tran 10m 804.5m 0 10m
+tran 10m 814.5m 0 10m
 let vdiff = v(outp) - v(outn)
-meas tran v_plus find vdiff at=402m
-meas tran v_minus find vdiff at=804m
+meas tran v_plus find vdiff at=412m
+meas tran v_minus find vdiff at=814m
 let vout_step_v = (v_plus - v_minus) / 2
-let step_error_pct = 100 * (vout_step_v / settled_vout - 1)
 
 * the code on the lines before and inside the first window
 let code_lines = 8 * (v(gain3) gt half) + 4 * (v(gain2) gt half) + 2 * (v(gain1) gt half) + (v(gain0) gt half)
-meas tran code_before find code_lines at=1.9m
-meas tran code_after find code_lines at=2.1m
-echo "step_from_code = $&code_before"
-echo "step_to_code = $&code_after"
+meas tran code_before find code_lines at=11.9m
+meas tran code_after find code_lines at=12.1m
+echo "stepped_from_code = $&code_before"
+echo "stepped_to_code = $&code_after"
 if code_before = 15 - best_code
   if code_after = best_code
-    echo "vout_step_v = $&vout_step_v"
-    echo "step_error_pct = $&step_error_pct"
+    echo "stepped_vout = $&vout_step_v"
   else
     echo "stepped run not at the best code in its window"
   end

@@ -8,10 +8,14 @@
 .include $ROOT/benches/ap_ctrl_boundary.spice
 
 * ---- supplies and reference
-vdda vdda 0 {vdd}
-vddd vddd 0 {vdd_d}
+* Every supply and the input common mode ramp from 0 in 1 ms, so the run
+* starts from a powered-down channel. With the supplies up at the start, the
+* operating point failed in some mismatch samples at ss_cold.
+vdda vdda 0 pwl(0 0 1m {vdd})
+vddd vddd 0 pwl(0 0 1m {vdd_d})
 vssa vssa 0 0
-vref_supply ref_supply 0 {vdd}
+vref_supply ref_supply 0 pwl(0 0 1m {vdd})
+vcm_ramp cm_ramp 0 pwl(0 0 1m {vicm})
 .include $ROOT/benches/reference.spice
 
 * ---- input: 10 kohm sources, a differential only in the ramp window
@@ -21,9 +25,9 @@ vref_supply ref_supply 0 {vdd}
 * up spans -3.3 to +3.1 mV in 0.92 mV strobes. Faster corners span more.
 .param ramp_down_mv = 9
 .param ramp_up_mv   = 10
-bcm  cm_src  0 v = {vicm}
-binp inp_src 0 v = {vicm} + 0.5m * ({ramp_up_mv} * v(ramp_up) - {ramp_down_mv} * v(ramp_down)) / {vdd_d}
-binn inn_src 0 v = {vicm} - 0.5m * ({ramp_up_mv} * v(ramp_up) - {ramp_down_mv} * v(ramp_down)) / {vdd_d}
+bcm  cm_src  0 v = v(cm_ramp)
+binp inp_src 0 v = v(cm_ramp) + 0.5m * ({ramp_up_mv} * v(ramp_up) - {ramp_down_mv} * v(ramp_down)) / {vdd_d}
+binn inn_src 0 v = v(cm_ramp) - 0.5m * ({ramp_up_mv} * v(ramp_up) - {ramp_down_mv} * v(ramp_down)) / {vdd_d}
 rcm  cm_src  vcmi 10k
 rinp inp_src inp  10k
 rinn inn_src inn  10k

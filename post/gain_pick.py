@@ -38,11 +38,30 @@ def pair_runs(figures):
     return gains
 
 
+def stepped_run(figures, code, settled):
+    """Output of the run stepped into the best code, and its error in percent."""
+    for name in ("stepped_from_code", "stepped_to_code", "stepped_vout"):
+        if name not in figures:
+            raise FigureError(f"the stepped run printed no {name}")
+    if figures["stepped_to_code"] != code:
+        raise FigureError(f"the stepped run used code {figures['stepped_to_code']:g}, not the best code {code}")
+    if figures["stepped_from_code"] != 15 - code:
+        raise FigureError(f"the stepped run started from code {figures['stepped_from_code']:g}, not {15 - code}")
+    if settled == 0:
+        raise FigureError("the best code's output is zero")
+    vout = figures["stepped_vout"]
+    return vout, 100 * (vout / settled - 1)
+
+
 def main(argv):
-    gains = pair_runs(read_figures(run_log(argv), "run_"))
+    log = run_log(argv)
+    gains = pair_runs(read_figures(log, "run_"))
     code = best_code(gains)
+    vout_step, step_error = stepped_run(read_figures(log, "stepped_"), code, gains[code])
     print(f"best_code = {code}")
     print(f"vout_v = {gains[code]:.5f}")
+    print(f"vout_step_v = {vout_step:.5f}")
+    print(f"step_error_pct = {step_error:.4f}")
 
 
 if __name__ == "__main__":

@@ -10,7 +10,7 @@ import pytest
 
 from post.cosine_fit import cosine_error
 from post.figures import FigureError, read_figures
-from post.gain_pick import best_code
+from post.gain_pick import best_code, stepped_run
 
 ROOT = Path(__file__).resolve().parents[1]
 CASES = ROOT / "tests" / "cases"
@@ -104,6 +104,26 @@ def test_gain_pick_reads_a_log():
     assert result.returncode == 0, result.stderr
     assert "best_code = 9" in result.stdout
     assert "vout_v = 0.50100" in result.stdout
+    assert "vout_step_v = 0.49599" in result.stdout
+    assert "step_error_pct = -1.0000" in result.stdout
+
+
+def test_step_error_sign_in_both_directions():
+    step = {"stepped_from_code": 6, "stepped_to_code": 9, "stepped_vout": 0.55}
+    assert stepped_run(step, 9, 0.5)[1] == pytest.approx(10.0)
+    step["stepped_vout"] = 0.45
+    assert stepped_run(step, 9, 0.5)[1] == pytest.approx(-10.0)
+
+
+def test_gain_pick_fails_on_step_into_another_code():
+    result = run("post.gain_pick", CASES / "gain_wrong_step.log")
+    assert result.returncode != 0
+    assert "not the best code" in result.stderr
+
+
+def test_gain_pick_fails_without_stepped_run():
+    result = run("post.gain_pick", CASES / "gain_no_step.log")
+    assert result.returncode != 0
 
 
 def test_gain_pick_fails_on_unpaired_run():
