@@ -7,7 +7,7 @@ NGSPICE  ?= ngspice
 RTL      := rtl/ap_ctrl.sv rtl/ap_ctrl_seq.sv rtl/ap_ctrl_cosim.sv
 CONFIGS  := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all build rtl lint function crossings layout plots test pytest signoff pending clean
+.PHONY: all build rtl lint function flow crossings layout plots test pytest signoff pending clean
 
 all: build function
 
@@ -40,6 +40,10 @@ lint:
 # typical function run: 8 coefficients and the cosine error
 function: rtl
 	signoff sim signoff/channel.toml function --corner tt
+
+# ap_ctrl through the stock OpenROAD flow; outputs stay in build/flow
+flow:
+	bash flow/run.sh
 
 # drawn core; the GDS stays in build/, its picture is committed
 CORE_CELLS := cells/ap_core.spice cells/ap_ota.spice cells/ap_cmfb.spice cells/ap_dac.spice

@@ -67,6 +67,10 @@ Each figure below is the user CPU time of one run of ``signoff sim signoff/chann
      - 1105
      - 360
      - over budget for the same reason: 14 decisions in the trim, then 8 windows; the run completes at tt
+   * - flow
+     - 154
+     - 300, with the logic bench
+     - ``signoff sim signoff/channel.toml flow`` (no corners), OpenROAD on 2 threads, and 13 CPU-seconds of system time beside it. Detailed routing takes 98 of them and global routing 14. ``make flow`` took 151, and ``bash flow/run.sh`` on the synchronised ap_ctrl of commit 96fe3f8 took 185 (127 in detailed routing)
 
 2. Whole sign-off run
 =====================

@@ -10,6 +10,7 @@ import pytest
 
 from post.cosine_fit import cosine_error
 from post.figures import FigureError, read_figures
+from post.flow_metrics import flow_figures
 from post.gain_pick import best_code
 
 ROOT = Path(__file__).resolve().parents[1]
@@ -128,3 +129,57 @@ def test_reader_rejects_nan(tmp_path):
     log.write_text("run_vout0 = nan\n")
     with pytest.raises(FigureError):
         read_figures(log, "run_")
+
+
+# flow metrics
+def test_flow_metrics_reads_the_flow():
+    result = run("post.flow_metrics", CASES / "flow_good")
+    assert result.returncode == 0, result.stderr
+    assert result.stdout.splitlines() == [
+        "setup_slack_ns = 796.7790",
+        "hold_slack_ns = 0.1132",
+        "violations = 0",
+    ]
+
+
+def test_flow_metrics_keeps_signs_and_counts():
+    figures = flow_figures(CASES / "flow_negative")
+    assert figures == {"setup_slack_ns": -1.25, "hold_slack_ns": -0.0375, "violations": 7}
+
+
+def test_flow_metrics_fails_on_missing_report():
+    result = run("post.flow_metrics", CASES / "flow_missing")
+    assert result.returncode != 0
+    assert "5_2_route.json" in result.stderr
+
+
+def test_flow_metrics_fails_on_missing_folder(tmp_path):
+    result = run("post.flow_metrics", tmp_path / "none")
+    assert result.returncode != 0
+
+
+def test_flow_metrics_fails_on_garbled_value():
+    result = run("post.flow_metrics", CASES / "flow_garbled")
+    assert result.returncode != 0
+    assert "not a number" in result.stderr
+
+
+def test_flow_metrics_fails_on_truncated_report(tmp_path):
+    for name in ("6_report.json", "5_2_route.json"):
+        (tmp_path / name).write_text((CASES / "flow_good" / name).read_text())
+    (tmp_path / "6_report.json").write_text('{"finish__timing__setup__ws": 796.7')
+    with pytest.raises(FigureError):
+        flow_figures(tmp_path)
+
+
+def test_flow_metrics_fails_without_a_timed_path():
+    result = run("post.flow_metrics", CASES / "flow_no_path")
+    assert result.returncode != 0
+    assert "nothing was timed" in result.stderr
+
+
+def test_flow_metrics_fails_on_fractional_count(tmp_path):
+    (tmp_path / "6_report.json").write_text((CASES / "flow_good" / "6_report.json").read_text())
+    (tmp_path / "5_2_route.json").write_text('{"detailedroute__route__drc_errors": 2.5}')
+    with pytest.raises(FigureError):
+        flow_figures(tmp_path)

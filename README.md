@@ -44,7 +44,7 @@ The tables below give each row at each corner. Every figure comes from one whole
 | function | at most 5% | as function_typical | operating point lost | timed out | extracted | pending |
 | model_agreement | at most 5% | not built | not built | not built | model | pending |
 | logic_bench, logic_reset | 0 | not built | no corners | no corners | logic | pending |
-| flow rows | slack at least 0, no violation | not built | no corners | no corners | logic | pending |
+| flow_setup_slack, flow_hold_slack, flow_violations | slack at least 0 ns, no violation | 796.78 ns setup, 0.1132 ns hold, 0 violations (section 5) | timed in the flow | timed in the flow | routed logic, parasitics extracted by the flow | met |
 
 The rows below are the project's own, kept from the design review.
 
@@ -71,7 +71,33 @@ ap_core (the OTA, the common-mode loop and both ladders, 350 devices) is drawn b
 
 signoff/core.toml runs DRC, LVS and the trim range row on the core alone, and signoff/channel.toml names the same layout, so every channel bench that holds ap_core simulates its extracted netlist (capacitance only).
 
-## 5. Verification
+## 5. Logic flow
+
+The logic, ap_ctrl, is taken through the kit's stock OpenROAD flow (ORFS in $FLOW_HOME, platform ihp-sg13g2, sg13g2 standard cells) by flow/run.sh, which signoff runs as the command bench flow. The RTL files are named in flow/config.mk and read from rtl/ by the flow's slang front end. The flow runs in the sign-off run folder, or in build/flow under `make flow`, and never writes into $FLOW_HOME. From the flow's metrics files the script prints the worst setup and hold slack of the final routed design with parasitics extracted by OpenRCX, and the detailed router's violation count after its last iteration. It exits non-zero when a step of the flow fails or when a figure is missing or unreadable.
+
+The design is timed in one session at two Liberty corners, slow (1.08 V, 125 C) and fast (1.32 V, -40 C), and both are repaired (CORNERS = slow fast). The constraints in flow/ap_ctrl.sdc are listed below.
+
+| Constraint | Value |
+|---|---|
+| clk period | 1000 ns (1 MHz) |
+| Clock uncertainty | 0.2 ns setup, 0.05 ns hold |
+| Derate | 5%, early and late, on cells and nets |
+| Input delay | 0 ns min, 200 ns max, driven by sg13g2_buf_4 |
+| Output delay | 0 ns min, 200 ns max, 10 fF load |
+| Hold repair margin | 0.1 ns (HOLD_SLACK_MARGIN) |
+
+The product's tick is 1 kHz, but at a 1 ms period any netlist meets setup and the setup slack would say nothing about the logic, so it is constrained at 1 MHz. A minimum input delay of zero makes the flow cover the clock tree's latency on every input, and the hold row is the binding one. The routing tracks follow the cells' grid (0.48 um across, 0.42 um up on Metal1 to Metal5) with a routing layer adjustment of 0.3, because the platform's own tracks miss that grid. In one trial run with the platform's tracks, global routing took 46 s of wall time instead of 7 s.
+
+The table below gives the worst slack of each corner, with the RTL of commit ee3e1a0. `signoff sim signoff/channel.toml flow` printed the worst of the two corners, and `make flow` printed the same figures. The split by corner comes from an OpenSTA session on the final database and SPEF of the `make flow` run. The design has 515 cells, 61 of them hold and repair buffers, on a die of 164 um by 164 um. The detailed router reached zero violations in its fourth iteration.
+
+| Corner | Setup slack | Hold slack |
+|---|---|---|
+| slow | 796.78 ns | 0.3455 ns |
+| fast | 798.60 ns | 0.1132 ns |
+
+One run takes 154 CPU-seconds (user) on 2 threads, 98 of them in detailed routing (doc/cpu_time.rst). With the synchronised ap_ctrl of commit 96fe3f8 in a copy of this tree, `bash flow/run.sh` printed 796.92 ns setup slack, 0.1263 ns hold slack and 0 violations for 547 cells in 185 CPU-seconds (user). The flow's `make lvs` fails as installed and is not run, and the logic's layout gets no DRC or LVS beyond the detailed router's own check.
+
+## 6. Verification
 
 Each configuration carries planted faults, each a patch applied to a copy of the project whose first lines say that it is a deliberate test bug.
 
@@ -82,7 +108,7 @@ Each configuration carries planted faults, each a patch applied to a copy of the
 
 The block benches were also run once at the corner crossings that the specification's ranges allow (slow and hot, fast at low supply and hot, fast and cold, passives against transistors, and the two supplies 0.24 V apart both ways). doc/crossings.rst gives every figure, and the misses stand in signoff/pending.
 
-## 6. Use
+## 7. Use
 
 Two commands serve a fresh machine:
 
@@ -90,10 +116,11 @@ Two commands serve a fresh machine:
 |---|---|
 | `make` | builds the logic and the core's layout and runs the typical function run, printing the 8 coefficients and the cosine error |
 | `make test` | the project's pytest, then `signoff run` whole on each configuration in signoff/, then the pending list |
+| `make flow` | takes ap_ctrl through the stock OpenROAD flow into build/flow and prints its slack and violation count |
 | `make layout` | draws ap_core into build/gds/ap_core.gds (the GDS is never committed) |
 | `make plots` | redraws the committed picture of the core's layout, doc/ap_core_layout.png |
 | `make crossings` | the block benches at the corner crossings, once, outside CI (results in doc/crossings.rst) |
 
-The project needs the `signoff` command, which is installed on the machine with ngspice 45, Verilator and KLayout; the co-simulated logic is a Verilator image that ngspice's vlnggen script builds. Only a last line of SIGNOFF PASS from `signoff run` is signed off. SIGNOFF OPEN means that every failing item stands in signoff/pending, with its reason. `.ci/run` installs what the run uses and calls `make test`.
+The project needs the `signoff` command, which is installed on the machine with ngspice 45, Verilator, KLayout, OpenROAD, Yosys and the OpenROAD flow scripts in $FLOW_HOME; the co-simulated logic is a Verilator image that ngspice's vlnggen script builds. Only a last line of SIGNOFF PASS from `signoff run` is signed off. SIGNOFF OPEN means that every failing item stands in signoff/pending, with its reason. `.ci/run` installs what the run uses and calls `make test`.
 
 While designing, one bench runs at one corner with `signoff sim signoff/channel.toml BENCH --corner tt`.
