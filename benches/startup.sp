@@ -6,8 +6,13 @@ startup: output common-mode and bias settling after a supply ramp, vcmo recovery
 * ---------------------------------------------------------------- supplies and reference
 * Both supplies and both reference currents ramp from 0 in 1 ms. A 100 us
 * ramp stalls the ss 0 C run on the reference node, below 0.3 V of supply.
-vdda       vdda   0      pwl(0 0 1m {vdd})
-vddd       vddd   0      pwl(0 0 1m {vdd_d})
+* The supplies are Norton sources, 1 ohm each: a voltage source's nanoamp
+* branch current stopped the ff_hot run at the reset edge with "timestep too
+* small" on that branch.
+idda       0      vdda   pwl(0 0 1m {vdd})
+rdda       vdda   0      1
+iddd       0      vddd   pwl(0 0 1m {vdd_d})
+rddd       vddd   0      1
 irefhi     vdda   iref_hi  pwl(0 0 1m {iref})
 ireflo     vdda   iref_lo  pwl(0 0 1m {iref})
 rrefhi     vdda   iref_hi  100g   $ output resistance of the reference
@@ -99,7 +104,9 @@ sforcen    fsn_r  outn_lo force 0  hold
 set num_threads=1
 save outp_hi outn_hi vcmo_hi outp_lo outn_lo vcmo_lo iref_hi idac_hi vbn_hi vbp_hi vcn_hi vcp_hi
 + xcorehi.xdac.ref_mid xcorehi.xdac.sum cmp
-tran 20u 30m 0 100u
+* The ladder reference idac is a slow, high-impedance line: with a 100 us
+* step its level wandered by 0.2 mV, enough to fail the drift test below.
+tran 20u 30m 0 25u
 
 * ---------------------------------------------------------------- output common mode
 * The last fall through 10 mV before the low channel's events at 20 ms.

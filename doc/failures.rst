@@ -425,3 +425,12 @@ The hold and sample benches share one fixture (benches/held_channel.spice). Each
 The sample bench now lowers strobe after one tick and reads 2 ms after the fall. At ff_hot, 70 C it reads 2.11% against 2%, of which the strobe's own share, with the droop of the millisecond before it carried on, is 1.12% (strobe_share_pct). The remainder is 3 ms of hold droop at 1.64 mV a millisecond.
 
 In the comparator bench, the trial operating points of the trip search failed at ss_cold through gmin and source stepping and the transient fallback in 3 of 13 trials, both with the differential changed by alter and with the circuit reset and re-read. Guesses for the level shifter and output latch made more of them fail. With an iteration limit of 1,000 (itl1) every trial converges directly, and each trial now ends with strobe low so the next operating point starts from the idle latch. The run at ss_cold then takes about 5 CPU-minutes, against 1.5 for a bench of its kind. A ramp read by 90 strobes in one transient also worked at ss_cold but took 8.4 CPU-minutes (97,787 timepoints), about 1,000 timepoints a decision of the three-comparator deck.
+
+45. Operating points of the whole-channel benches
+=================================================
+
+A whole sign-off run on commit 69a6bf7 (``signoff run signoff/channel.toml -j 8``) showed four benches that did not reach a direct operating point. The gain bench at tt lost its first operating point at code 8 through gmin stepping, source stepping and the transient fallback, so conversion_gain and gain_step_error had no figure at tt. The supply bench at tt and two of the six trim runs at ss_cold reached theirs only through the transient fallback, and the function run at ss_cold lost it. Each of these decks held every supply at its full value from the start, with the channel's latches and the co-simulated logic undecided. A scratch run of the supply deck with full supplies, iref and vcmo guessed, and an iteration limit of 1,000 still failed at ss_cold.
+
+The gain, supply, trim and function decks now ramp every supply and the input common mode from 0 in 1 ms, so the run starts from a powered-down channel, whose operating point is plain. The gain bench opens its first window 12 ms after the ramp, once the bias has settled (bias_settling). The supply bench then gave 30.72, 29.99 and 40.20 nA at tt, ss_cold and ff_hot with no fallback, in 53 CPU-seconds at ss_cold (``signoff sim signoff/channel.toml supply --corner ss_cold``, extracted core). The gain bench gave 0.49556 V at code 10, 0.49178 V at code 11 and 0.49163 V at code 15 at tt, ss_cold and ff_hot, and the stepped runs lay within 0.033% of them, with no fallback (``signoff sim signoff/channel.toml gain --corner tt,ss_cold,ff_hot -j 3``, extracted core). The ff_hot figure at the top code leaves no code to spare.
+
+The same whole run stopped the startup bench at ff_hot with "timestep too small" on the branch of its vdda voltage source at the reset edge at 25 ms, so vcmo_recovery had no figure there. Its supplies are now Norton sources, as in the gain bench. With them the tt run printed no bias_settle_ms, because idac moved by 0.18 mV between 10 and 20 ms, 0.66 of the band's quarter that the drift test allows. The same deck with a maximum step of 50 us and 25 us moved it by under 0.03 mV, so the wander came from the 100 us step on that slow line, and the bench now steps at most 25 us. At 12.5 us the figures moved by under 0.2% (vcmo_recovery_ms 0.67692 against 0.67619 ms, bias_settle_ms 6.46571 against 6.46559 ms, scratch copies of the tt deck). The bench then gave cm_startup 7.84, 7.58 and 8.04 ms, bias_settling 6.47, 3.36 and 7.94 ms, vcmo_recovery 0.67, 0.38 and 0.70 ms and vcmo 0.552, 0.543 and 0.550 V at tt, ss_cold and ff_hot (``signoff sim signoff/channel.toml startup --corner tt,ss_cold,ff_hot -j 3``, extracted core), at about 5 CPU-minutes a corner against the 1.5 of a bench of its kind. The sample bench at ss_cold, 70 C still stops 3.3 us after the strobe, and with Norton supplies in the held-channel fixture it stopped at the same time on node vdda (``signoff sim signoff/channel.toml sample --corner ss_cold``), so that change was not kept.
