@@ -114,8 +114,8 @@ The plan was read by reviewers with no part in it, who worked concrete cases thr
    * - R19
      - Benches fell back to ngspice's transient operating point at ss_cold.
      - serious
-     - The stiff bias of R18. Startup, gain, dac, trimrange and gm reach their operating point directly at every corner (schematic).
-     - The sign-off report's notes. The supply bench at ss_cold still falls back (its row is judged at tt), pending.
+     - The stiff bias of R18. The gain, supply, trim and function decks ramp every supply from 0, so each run starts from a powered-down channel, and the startup bench runs on Norton supplies (design failures, note 45).
+     - The sign-off report's notes on transient fallback, in the whole run recorded in the README. Single runs on the extracted core: gain and supply at tt, ss_cold and ff_hot, and startup at all three, with no fallback.
    * - R20
      - 83 Gohm on each output makes the integrator lose about 8% over a window.
      - serious
@@ -130,7 +130,7 @@ The plan was read by reviewers with no part in it, who worked concrete cases thr
      - idac was estimated to settle over hundreds of milliseconds, and a gain-code step to disturb it.
      - serious
      - Simulation of the ladder line gave 4.6 to 14.6 Mohm and 2.7 to 6.2 ms of settling, so ap_dac was not changed.
-     - Own rows bias_settling (5.94, 3.60 and 7.27 ms) and gain_step_error (+0.004%, +0.027% and +0.135% at tt, ss_cold and ff_hot, schematic); conversion_gain_stepped, pending at ff_hot with conversion_gain.
+     - Own rows bias_settling (6.47, 3.36 and 7.94 ms) and gain_step_error (-0.033%, -0.009% and +0.008% at tt, ss_cold and ff_hot), and conversion_gain_stepped, met at every corner (extracted core, ``signoff sim signoff/channel.toml startup`` and ``gain``, design failures, note 45).
    * - R23
      - The comparator's offset was about 1.3 mV at 3 sigma and never measured, and the trim ramp spanned only +-1.3 mV at ff_hot.
      - serious
