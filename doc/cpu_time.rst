@@ -84,3 +84,34 @@ One ``bash .ci/run`` on a clean clone of commit 654e5f4, with an empty HOME, too
 On a 2-core machine this run would take about two hours, so it does not fit CI's 120 minutes (signoff/pending, ci-cpu-budget). Earlier whole runs on the schematic took 116 CPU-minutes (commit 98fa0ca) and 105 CPU-minutes (commit dc800e1). signoff/core.toml alone takes about 3.6 CPU-minutes (DRC, LVS, the trim range at three corners and the planted layout fault).
 
 The second whole run, ``bash .ci/run`` on a clean clone of commit fe530a2 with an empty HOME and no other simulations on the machine, took 49.7 minutes of wall time and 214 CPU-minutes (user), and ended in SIGNOFF OPEN for the channel and SIGNOFF PASS for the core. Its function runs at tt and ff_hot again reached their 30-minute time-out, after about 29 CPU-minutes each.
+
+3. Benches on the extracted core
+================================
+
+The power-up ramps and the finer step of the startup bench (design failures, note 45) were timed on the extracted core, on one ngspice thread a run, while other simulations shared the machine. The figures below are user CPU time from ``time`` around ``signoff sim signoff/channel.toml BENCH --corner ...``.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Bench
+     - CPU-seconds a run
+     - Budget
+     - Run
+   * - gain
+     - 181 at tt, about 205 a corner at three corners
+     - 90
+     - ``--corner tt``, then ``--corner tt,ss_cold,ff_hot -j 3`` (613 CPU-seconds)
+   * - supply
+     - 53 at ss_cold, 44 a corner at tt and ff_hot
+     - 90
+     - ``--corner ss_cold``, then ``--corner tt,ff_hot -j 2``
+   * - startup
+     - about 310 a corner
+     - 90
+     - ``--corner tt,ss_cold,ff_hot -j 3`` (930 CPU-seconds); over budget, its two channels step at most 25 us for 30 ms
+   * - trim, ss_cold
+     - about 820 a sample
+     - 300
+     - ``--corner ss_cold --samples 4 -j 4`` (2,468 CPU-seconds, sample 4 stopped at 0.42 s)
+
+The gain, startup and trim benches are over their budgets on the extracted core, so the whole run stays over 200 CPU-minutes (signoff/pending, ci-cpu-budget).
