@@ -56,6 +56,11 @@ xcore   ip in outp outn vcmo low low low high
 vholdp  outp vcmo 0
 vholdn  outn vcmo 0
 
+* The first point of each sweep needs more Newton iterations than the
+* defaults give: with the planted swapped ladder segment the ss_cold sweep at
+* code 255 failed its operating point through every fallback.
+.options itl1=1000 itl2=1000
+
 .control
 set num_threads=1
 save i(vholdp) i(vholdn) xcore.sa

@@ -434,3 +434,8 @@ A whole sign-off run on commit 69a6bf7 (``signoff run signoff/channel.toml -j 8`
 The gain, supply, trim and function decks now ramp every supply and the input common mode from 0 in 1 ms, so the run starts from a powered-down channel, whose operating point is plain. The gain bench opens its first window 12 ms after the ramp, once the bias has settled (bias_settling). The supply bench then gave 30.72, 29.99 and 40.20 nA at tt, ss_cold and ff_hot with no fallback, in 53 CPU-seconds at ss_cold (``signoff sim signoff/channel.toml supply --corner ss_cold``, extracted core). The gain bench gave 0.49556 V at code 10, 0.49178 V at code 11 and 0.49163 V at code 15 at tt, ss_cold and ff_hot, and the stepped runs lay within 0.033% of them, with no fallback (``signoff sim signoff/channel.toml gain --corner tt,ss_cold,ff_hot -j 3``, extracted core). The ff_hot figure at the top code leaves no code to spare.
 
 The same whole run stopped the startup bench at ff_hot with "timestep too small" on the branch of its vdda voltage source at the reset edge at 25 ms, so vcmo_recovery had no figure there. Its supplies are now Norton sources, as in the gain bench. With them the tt run printed no bias_settle_ms, because idac moved by 0.18 mV between 10 and 20 ms, 0.66 of the band's quarter that the drift test allows. The same deck with a maximum step of 50 us and 25 us moved it by under 0.03 mV, so the wander came from the 100 us step on that slow line, and the bench now steps at most 25 us. At 12.5 us the figures moved by under 0.2% (vcmo_recovery_ms 0.67692 against 0.67619 ms, bias_settle_ms 6.46571 against 6.46559 ms, scratch copies of the tt deck). The bench then gave cm_startup 7.84, 7.58 and 8.04 ms, bias_settling 6.47, 3.36 and 7.94 ms, vcmo_recovery 0.67, 0.38 and 0.70 ms and vcmo 0.552, 0.543 and 0.550 V at tt, ss_cold and ff_hot (``signoff sim signoff/channel.toml startup --corner tt,ss_cold,ff_hot -j 3``, extracted core), at about 5 CPU-minutes a corner against the 1.5 of a bench of its kind. The sample bench at ss_cold, 70 C still stops 3.3 us after the strobe, and with Norton supplies in the held-channel fixture it stopped at the same time on node vdda (``signoff sim signoff/channel.toml sample --corner ss_cold``), so that change was not kept. An iteration limit of 100 a timepoint (itl4) stopped it at the same time on node iref, and 0.1 fF from every node to ground (cshunt) at 1.10382 ms, so neither was kept. The trim run of ss_cold sample 4 stops the same way at its first decision, at 0.4235 s, while samples 1 to 3 now run through with no fallback (``signoff sim signoff/channel.toml trim --corner ss_cold --samples 4 -j 4``, extracted core).
+
+46. Planted layout fault lost at ss_cold
+========================================
+
+The whole CI run on a clean clone of commit 88d513e ended in SIGNOFF FAIL for signoff/core.toml only because its planted fault (one offset-ladder segment drawn with its switch drains exchanged) was not judged: on the faulted core the trim range bench's sweep at code 255 at ss_cold lost its first operating point through gmin stepping, source stepping and the transient fallback, with "timestep too small" on node iref, so trim_range had no figure rather than a missed one. The bench now allows 1,000 Newton iterations for an operating point and for a sweep point (itl1, itl2). The same faulted deck then gave a trim range of 18.5 mV at ss_cold, below the 20 mV row, in 67 CPU-seconds (ngspice on the fault run's deck with the two options added), and the unfaulted bench gave 23.63, 24.42 and 22.83 mV at tt, ss_cold and ff_hot against 23.63, 24.40 and 22.83 mV before (``signoff sim signoff/channel.toml trimrange --corner tt,ss_cold,ff_hot -j 3``, extracted core).

@@ -26,35 +26,42 @@ AnalogProjector is a hard macro for a microcontroller that monitors rotating mac
 
 ## 2. Results
 
-The tables below give each row at each corner. Every figure comes from one whole sign-off run, `bash .ci/run` on a clean clone of commit 654e5f4 (`signoff run signoff/channel.toml`, the run that `make test` makes), unless the row says otherwise. Benches that hold ap_core simulate its extracted netlist (view "extracted"), and the other blocks are simulated from their SPICE netlists. A row that is not met, or not measured, stands in signoff/pending with its reason. That run ended in SIGNOFF FAIL only because function_typical timed out on the extracted core, which now stands there too, and the next whole run (`bash .ci/run` on a clean clone of commit fe530a2) ended in SIGNOFF OPEN for signoff/channel.toml and SIGNOFF PASS for signoff/core.toml.
+The tables below give each row at each corner. Every figure comes from one whole run, `bash .ci/run` on a clean clone of commit 88d513e with an empty HOME (`signoff run` on signoff/channel.toml and signoff/core.toml, the runs that `make test` makes), unless the row says otherwise. Benches that hold ap_core simulate its extracted netlist (view "extracted"), and the other blocks are simulated from their SPICE netlists. A row that is not met, or not measured, stands in signoff/pending with its reason. That run ended in RESULT_CHANNEL for signoff/channel.toml and RESULT_CORE for signoff/core.toml. No bench of it reached its operating point through ngspice's transient fallback.
 
 | Row | Limit | tt | ss_cold | ff_hot | View | Status |
 |---|---|---|---|---|---|---|
-| residual_offset (6 samples a corner) | at most 10 mV | 2.63, 2.48, 0.77 mV (samples 1, 3, 6); samples 2 and 5 beyond the trim range (14.3 and 387 mV, trim_error); sample 4 stops | every run loses its operating point | 1.95, 2.93 mV (samples 1, 3); samples 4, 5, 6 end with trim_error (461, 681, 91.6 mV); sample 2 finds no flip | extracted | pending |
-| untrimmed_offset (stretch) | reported | 96 to 732 mV at the output (samples 1 to 6) | none | 265 to 712 mV at the output | extracted | 2 to 3 samples a corner lie beyond the trim range |
-| trim_range | at least 20 mV | 23.63 mV | 24.40 mV | 22.84 mV | extracted | met, also in `signoff run signoff/core.toml` |
-| conversion_gain | 0.485 to 0.515 V | 0.5052 V at code 11 | operating point lost | 0.4632 V at the top code 15 | extracted | met at tt, pending |
-| gm_flatness | at most 10% | 2.62% | 2.84% | 2.52% | extracted | met |
-| cm_phase_margin | at least 55 deg | 85.7 deg | 88.0 deg | 86.1 deg | schematic blocks (the loop is broken inside the core) | met |
-| cm_startup | at most 10 ms | 7.55 ms | 7.65 ms | 8.79 ms | extracted | met |
-| hold_droop (70 C) | at most 10 mV | 0.47 mV | 0.35 mV | 1.17 mV | extracted | met |
-| supply_current | at most 60 nA | 15.1 nA | judged at tt | judged at tt | extracted | met (operating point through ngspice's transient fallback) |
-| input_noise (stretch) | at most 20 uV/rtHz | 51.3 uV/rtHz | 59.0 uV/rtHz | 88.5 uV/rtHz | extracted, estimate from .noise | missed (stretch) |
+| residual_offset (6 samples a corner) | at most 10 mV | 2.74, 0.78, 1.01, 0.87, 2.16 mV (samples 1, 2, 4, 5, 6); sample 3 ends at code 0 with trim_error | 0.97, 0.15, 1.69 mV (samples 1, 2, 6); sample 3 ends at code 0 with trim_error (48.0 mV); samples 4 and 5 stop at a comparator decision | 4.31, 5.02, 5.01, 1.14 mV (samples 1, 2, 4, 6); samples 3 and 5 end at code 0 with trim_error (533.6 and 243.6 mV) | extracted | pending |
+| untrimmed_offset (stretch) | reported | 22.7 to 593 mV at the output | 12.7 to 630 mV | 99.4 to 882 mV | extracted | 1 to 3 samples a corner lie beyond the trim range |
+| trim_range | at least 20 mV | 23.63 mV | 24.40 mV | 22.83 mV | extracted | met, also in `signoff run signoff/core.toml` |
+| conversion_gain | 0.485 to 0.515 V | 0.4956 V at code 10 | 0.4918 V at code 11 | 0.4916 V at the top code 15 | extracted | met |
+| gm_flatness | at most 10% | 2.90% | 2.41% | 2.44% | extracted | met |
+| cm_phase_margin | at least 55 deg | 85.7 deg | 88.0 deg | 85.6 deg | schematic blocks (the loop is broken inside the core) | met |
+| cm_startup | at most 10 ms | 7.84 ms | 7.58 ms | 8.04 ms | extracted | met |
+| hold_droop (70 C) | at most 10 mV | 0.50 mV | 0.34 mV | 1.21 mV | extracted | met |
+| supply_current | at most 60 nA | 30.7 nA | judged at tt | judged at tt | extracted | met |
+| input_noise (stretch) | at most 20 uV/rtHz | 106 uV/rtHz | 59.2 uV/rtHz | 174 uV/rtHz | extracted, estimate from .noise | missed (stretch) |
 | function_typical | at most 5% | 1.30% on the schematic (`signoff sim signoff/channel.toml function --corner tt`, design failures, note 19); the extracted run timed out | judged at tt | judged at tt | schematic | pending |
-| function | at most 5% | as function_typical | operating point lost | timed out | extracted | pending |
+| function | at most 5% | as function_typical | 0.73% | timed out | extracted | pending at tt and ff_hot |
 | model_agreement | at most 5% | not built | not built | not built | model | pending |
-| logic_bench, logic_reset | 0 | 0 failures in 24 checks, 0 unknown outputs (`signoff sim signoff/channel.toml rtl`) | no corners | no corners | logic, Icarus | met |
-| flow_setup_slack, flow_hold_slack, flow_violations | slack at least 0 ns, no violation | 796.78 ns setup, 0.1132 ns hold, 0 violations (section 6) | timed in the flow | timed in the flow | routed logic, parasitics extracted by the flow | met |
+| logic_bench, logic_reset | 0 | 0 failures in 24 checks, 0 unknown outputs | no corners | no corners | logic, Icarus | met |
+| flow_setup_slack, flow_hold_slack, flow_violations | slack at least 0 ns, no violation | 796.92 ns setup, 0.1263 ns hold, 0 violations (section 6) | timed in the flow | timed in the flow | routed logic, parasitics extracted by the flow | met |
 
 The rows below are the project's own, kept from the design review.
 
 | Row | Limit | tt | ss_cold | ff_hot | View | Status |
 |---|---|---|---|---|---|---|
-| cm_error_full_swing | at most 10 mV at ss_cold | 10.6 mV (not judged) | 7.60 mV | 29.7 mV (not judged) | schematic blocks | met |
-| cm_phase_margin_full_swing | at least 55 deg at ss_cold | 90.4 deg (not judged) | 90.6 deg | 93.2 deg (not judged) | schematic blocks | met |
-| sample_step (70 C) | at most 2% | 1.03% | stops at the comparator decision | 1.14% | extracted | pending at ss_cold |
-| node_current | at most 1 pA at ff_hot | 7.20 pA (70 C, not judged) | 5.35 pA (70 C, not judged) | 17.8 pA | extracted | missed, pending |
-| node_slope | at most 1 pS at ff_hot | 28.8 pS (not judged) | 21.4 pS (not judged) | 71.2 pS | extracted | missed, pending |
+| offset_3sigma (20 samples) | at most 17 mV at tt | 134.3 mV, sigma 41.5 mV (-51.4 to +155.7 mV) | not judged | not judged | extracted | missed, pending (offset budget) |
+| comparator_offset (20 samples) | at most 1 mV at tt | 0.873 mV (-0.84 to +0.37 mV) | not judged | not judged | schematic | met |
+| cm_error_full_swing | at most 10 mV at ss_cold | 10.05 mV (not judged) | 7.31 mV | 46.3 mV (not judged) | schematic blocks | met |
+| cm_phase_margin_full_swing | at least 55 deg at ss_cold | 90.6 deg (not judged) | 90.6 deg | 93.5 deg (not judged) | schematic blocks | met |
+| bias_settling | at most 10 ms | 6.47 ms | 3.36 ms | 7.94 ms | extracted core, schematic bias | met |
+| vcmo_recovery | at most 1 ms | 0.68 ms | 0.38 ms | 0.70 ms | extracted core, schematic bias | met |
+| vcmo_level | 0.53 to 0.57 V | 0.552 V | 0.543 V | 0.550 V | schematic bias | met |
+| conversion_gain_stepped | 0.485 to 0.515 V | 0.4954 V | 0.4917 V | 0.4917 V | extracted | met |
+| gain_step_error | -1 to +1% | -0.033% | -0.009% | +0.008% | extracted | met |
+| sample_step (70 C) | at most 2% | 1.33% | stops at the comparator decision | 1.84% | extracted | pending at ss_cold |
+| node_current | at most 1 pA at ff_hot | 7.53 pA (70 C, not judged) | 5.14 pA (70 C, not judged) | 18.3 pA | extracted | missed, pending |
+| node_slope | at most 1 pS at ff_hot | 30.1 pS (not judged) | 20.6 pS (not judged) | 73.2 pS | extracted | missed, pending |
 | offset_ladder_step | 0.25 to 1.75 LSB | 1.00 LSB | 0.98 LSB | -4.45 LSB | schematic (dac bench) | missed at ff_hot, pending |
 
 "Not judged" marks a figure that the bench prints at a corner where its row is not set. The corner crossings, run once outside CI, are in doc/crossings.rst.
