@@ -115,3 +115,8 @@ The power-up ramps and the finer step of the startup bench (design failures, not
      - ``--corner ss_cold --samples 4 -j 4`` (2,468 CPU-seconds, sample 4 stopped at 0.42 s)
 
 The gain, startup and trim benches are over their budgets on the extracted core, so the whole run stays over 200 CPU-minutes (signoff/pending, ci-cpu-budget).
+
+4. Whole run after the power-up changes
+=======================================
+
+``bash .ci/run`` on a clean clone of commit 88d513e, with an empty HOME and one other simulation job of two threads on the machine, took 65.4 minutes of wall time and 358 CPU-minutes (user) on 8 cores. It ended in SIGNOFF OPEN for the channel, and signoff/core.toml failed its planted fault (design failures, note 46). The 18 trim runs took about 13 minutes each, the function runs at tt and ff_hot reached their 30-minute time-out and the one at ss_cold finished, so the run is still over the plan's 200 CPU-minutes (signoff/pending, ci-cpu-budget). ``signoff run signoff/core.toml`` alone on a clean clone of commit 8bd2324 took 417 CPU-seconds (user) and 167 s of wall time.

@@ -26,7 +26,7 @@ AnalogProjector is a hard macro for a microcontroller that monitors rotating mac
 
 ## 2. Results
 
-The tables below give each row at each corner. Every figure comes from one whole run, `bash .ci/run` on a clean clone of commit 88d513e with an empty HOME (`signoff run` on signoff/channel.toml and signoff/core.toml, the runs that `make test` makes), unless the row says otherwise. Benches that hold ap_core simulate its extracted netlist (view "extracted"), and the other blocks are simulated from their SPICE netlists. A row that is not met, or not measured, stands in signoff/pending with its reason. That run ended in RESULT_CHANNEL for signoff/channel.toml and RESULT_CORE for signoff/core.toml. No bench of it reached its operating point through ngspice's transient fallback.
+The tables below give each row at each corner. Every figure comes from one whole run, `bash .ci/run` on a clean clone of commit 88d513e with an empty HOME (`signoff run` on signoff/channel.toml and signoff/core.toml, the runs that `make test` makes), unless the row says otherwise. Benches that hold ap_core simulate its extracted netlist (view "extracted"), and the other blocks are simulated from their SPICE netlists. A row that is not met, or not measured, stands in signoff/pending with its reason. That run ended in SIGNOFF OPEN for signoff/channel.toml, and no bench of it reached its operating point through ngspice's transient fallback. signoff/core.toml ended in SIGNOFF FAIL there, because its planted layout fault lost its operating point at ss_cold rather than missing the trim range (design failures, note 46). With the trim range bench mended, `signoff run signoff/core.toml` on a clean clone of commit 8bd2324 ended in SIGNOFF PASS with the fault caught. The whole `.ci/run` was not repeated on that commit, and its channel figures above are unchanged by the mend except trim_range at ss_cold, 24.42 mV (`signoff sim signoff/channel.toml trimrange`).
 
 | Row | Limit | tt | ss_cold | ff_hot | View | Status |
 |---|---|---|---|---|---|---|
