@@ -2,7 +2,7 @@
 * ----------------------------------------------------------------------------
 * Each run resets, integrates +20 mV for a window, resets, integrates -20 mV.
 * Half the difference cancels the offset. Code 8 is run first, then the code
-* that a gain proportional to 20 + code predicts, and its neighbours. A last
+* that the ladder's steps predict, and its neighbours. A last
 * run repeats the best code with the code stepped into it 10 us before each
 * window opens, from the code with every bit the other way, so no run starts
 * from an operating point at that code.
@@ -121,7 +121,12 @@ while run_index < runs
   echo "run_code$&run_index = $&code"
   echo "run_vout$&run_index = $&vout"
   if run_index = 0
-    let predicted = floor(28 * 0.5 / vout - 20 + 0.5)
+    * code 8 runs 18 units; below it gain3 scales each unit by 5.5/8
+    let units = 18 * 0.5 / vout
+    let predicted = 8 + floor(units - 18 + 0.5)
+    if units < 17.5
+      let predicted = floor(units * 8 / 5.5 - 18 + 0.5)
+    end
     * the ternary form does not clamp in ngspice's let, so plain ifs are used
     if predicted < 1
       let predicted = 1

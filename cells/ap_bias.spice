@@ -69,7 +69,7 @@ xncp5      ncp_4    iref     ncp_5    vssa     sg13_lv_nmos  w=0.15u  l=60u     
 xncp6      ncp_5    iref     ncp_6    vssa     sg13_lv_nmos  w=0.15u  l=60u     $ twin of xnref1a
 xncp7      ncp_6    iref     ncp_7    vssa     sg13_lv_nmos  w=0.15u  l=60u     $ twin of xnref1a
 xncp8      ncp_7    iref     vssa     vssa     sg13_lv_nmos  w=0.15u  l=60u     $ twin of xnref1a
-xpcp       vcp      vcp      vdda     vdda     sg13_lv_pmos  w=0.5u   l=15u     $ weak diode, long for a low vcp
+xpcp       vcp      vcp      vdda     vdda     sg13_lv_pmos  w=0.25u  l=60u     $ weak diode, 120 times weaker than a cascode
 
 * ---------------------------------------------------------------- vcmo sinks
 * The sinks of the vcmo reference and buffer copy a vbp share onto stacks of

@@ -54,13 +54,13 @@ xinvs14    seg14_b seg14 vddd vssa            sg13g2_inv_1
 xinvs15    seg15_b seg15 vddd vssa            sg13g2_inv_1
 
 * ---------------------------------------------------------------- reference
-* The reference is a composite diode. Its upper half is 19 stacks of two gain
-* units, so 2 nA sets the unit current that 19 single units would at 4 nA. Its
-* lower half is 27 divider units, 71 times stronger as the divider is at gain
-* code 8, and holds ref_mid 0.1 V below vdda. The gain sources and the divider
-* form the same composite, so the gain sources need no cascode bias of their
-* own and the whole DAC takes 0.25 V of headroom.
-xref0a     ref0 idac vdda vdda             sg13_lv_pmos  w=0.3u l=30u         $ 0.1 nA, weak inversion, long for gain matching
+* The reference is a composite diode. Its upper half is 11 stacks of two gain
+* units, so 2 nA sets the unit current Iu that 11 single units would at 4 nA.
+* Its lower half is 24 divider units, 109 times stronger as the divider is at
+* gain code 8, and holds ref_mid 0.1 V below vdda. The gain sources and the
+* divider form the same composite, so the gain sources need no cascode bias
+* of their own and the whole DAC takes 0.25 V of headroom.
+xref0a     ref0 idac vdda vdda             sg13_lv_pmos  w=0.3u l=30u         $ 0.18 nA, weak inversion, long for gain matching
 xref0b     ref_mid idac ref0 vdda          sg13_lv_pmos  w=0.3u l=30u         $ stacked twin of xref0a
 xref1a     ref1 idac vdda vdda             sg13_lv_pmos  w=0.3u l=30u
 xref1b     ref_mid idac ref1 vdda          sg13_lv_pmos  w=0.3u l=30u
@@ -82,27 +82,23 @@ xref9a     ref9 idac vdda vdda             sg13_lv_pmos  w=0.3u l=30u
 xref9b     ref_mid idac ref9 vdda          sg13_lv_pmos  w=0.3u l=30u
 xref10a    ref10 idac vdda vdda            sg13_lv_pmos  w=0.3u l=30u
 xref10b    ref_mid idac ref10 vdda         sg13_lv_pmos  w=0.3u l=30u
-xref11a    ref11 idac vdda vdda            sg13_lv_pmos  w=0.3u l=30u
-xref11b    ref_mid idac ref11 vdda         sg13_lv_pmos  w=0.3u l=30u
-xref12a    ref12 idac vdda vdda            sg13_lv_pmos  w=0.3u l=30u
-xref12b    ref_mid idac ref12 vdda         sg13_lv_pmos  w=0.3u l=30u
-xref13a    ref13 idac vdda vdda            sg13_lv_pmos  w=0.3u l=30u
-xref13b    ref_mid idac ref13 vdda         sg13_lv_pmos  w=0.3u l=30u
-xref14a    ref14 idac vdda vdda            sg13_lv_pmos  w=0.3u l=30u
-xref14b    ref_mid idac ref14 vdda         sg13_lv_pmos  w=0.3u l=30u
-xref15a    ref15 idac vdda vdda            sg13_lv_pmos  w=0.3u l=30u
-xref15b    ref_mid idac ref15 vdda         sg13_lv_pmos  w=0.3u l=30u
-xref16a    ref16 idac vdda vdda            sg13_lv_pmos  w=0.3u l=30u
-xref16b    ref_mid idac ref16 vdda         sg13_lv_pmos  w=0.3u l=30u
-xref17a    ref17 idac vdda vdda            sg13_lv_pmos  w=0.3u l=30u
-xref17b    ref_mid idac ref17 vdda         sg13_lv_pmos  w=0.3u l=30u
-xref18a    ref18 idac vdda vdda            sg13_lv_pmos  w=0.3u l=30u
-xref18b    ref_mid idac ref18 vdda         sg13_lv_pmos  w=0.3u l=30u
-xreflow    idac idac ref_mid vdda          sg13_lv_pmos  w=81u l=12u ng=27    $ 2 nA, divider units so ref_mid tracks sum
+
+* range devices, on below gain code 8
+* Five devices, each as strong as a stack of two units, join the upper half
+* while gain3 is low, so Iu falls by 5.5/8 and gain3 scales every unit rather
+* than adding eight. The codes then step by at most 1/18 over a range of 2.0.
+xpass3     range_gate gain3 idac vdda         sg13_lv_pmos  w=0.15u l=2u         $ joins the range gates to idac
+xpull3     range_gate gain3_b vdda vdda       sg13_lv_pmos  w=0.15u l=2u         $ parks them at vdda
+xrange0    ref_mid range_gate vdda vdda    sg13_lv_pmos  w=0.3u l=60u         $ a single device, so no inner node floats while off
+xrange1    ref_mid range_gate vdda vdda    sg13_lv_pmos  w=0.3u l=60u
+xrange2    ref_mid range_gate vdda vdda    sg13_lv_pmos  w=0.3u l=60u
+xrange3    ref_mid range_gate vdda vdda    sg13_lv_pmos  w=0.3u l=60u
+xrange4    ref_mid range_gate vdda vdda    sg13_lv_pmos  w=0.3u l=60u
+xreflow    idac idac ref_mid vdda          sg13_lv_pmos  w=72u l=12u ng=24    $ 2 nA, divider units so ref_mid tracks sum
 
 * ---------------------------------------------------------------- gain sources
-* Each unit gives 2 Iu to the divider. Code 0 gives 20 units, code 15 gives 35.
-xfix0      sum idac vdda vdda                 sg13_lv_pmos  w=0.3u l=30u         $ 0.21 nA each, twin of xref0a
+* Each unit gives 2 Iu to the divider. gain[2:0] adds 0 to 7 units to 18.
+xfix0      sum idac vdda vdda                 sg13_lv_pmos  w=0.3u l=30u         $ 0.36 nA each from gain code 8, twin of xref0a
 xfix1      sum idac vdda vdda                 sg13_lv_pmos  w=0.3u l=30u
 xfix2      sum idac vdda vdda                 sg13_lv_pmos  w=0.3u l=30u
 xfix3      sum idac vdda vdda                 sg13_lv_pmos  w=0.3u l=30u
@@ -120,8 +116,6 @@ xfix14     sum idac vdda vdda                 sg13_lv_pmos  w=0.3u l=30u
 xfix15     sum idac vdda vdda                 sg13_lv_pmos  w=0.3u l=30u
 xfix16     sum idac vdda vdda                 sg13_lv_pmos  w=0.3u l=30u
 xfix17     sum idac vdda vdda                 sg13_lv_pmos  w=0.3u l=30u
-xfix18     sum idac vdda vdda                 sg13_lv_pmos  w=0.3u l=30u
-xfix19     sum idac vdda vdda                 sg13_lv_pmos  w=0.3u l=30u
 
 * gain bit 0, 1 unit
 xpass0     gain0_gate gain0_b idac vdda       sg13_lv_pmos  w=0.15u l=2u         $ joins the unit gates to idac
@@ -141,18 +135,6 @@ xgain2_0   sum gain2_gate vdda vdda           sg13_lv_pmos  w=0.3u l=30u
 xgain2_1   sum gain2_gate vdda vdda           sg13_lv_pmos  w=0.3u l=30u
 xgain2_2   sum gain2_gate vdda vdda           sg13_lv_pmos  w=0.3u l=30u
 xgain2_3   sum gain2_gate vdda vdda           sg13_lv_pmos  w=0.3u l=30u
-
-* gain bit 3, 8 units
-xpass3     gain3_gate gain3_b idac vdda       sg13_lv_pmos  w=0.15u l=2u
-xpull3     gain3_gate gain3 vdda vdda         sg13_lv_pmos  w=0.15u l=2u
-xgain3_0   sum gain3_gate vdda vdda           sg13_lv_pmos  w=0.3u l=30u
-xgain3_1   sum gain3_gate vdda vdda           sg13_lv_pmos  w=0.3u l=30u
-xgain3_2   sum gain3_gate vdda vdda           sg13_lv_pmos  w=0.3u l=30u
-xgain3_3   sum gain3_gate vdda vdda           sg13_lv_pmos  w=0.3u l=30u
-xgain3_4   sum gain3_gate vdda vdda           sg13_lv_pmos  w=0.3u l=30u
-xgain3_5   sum gain3_gate vdda vdda           sg13_lv_pmos  w=0.3u l=30u
-xgain3_6   sum gain3_gate vdda vdda           sg13_lv_pmos  w=0.3u l=30u
-xgain3_7   sum gain3_gate vdda vdda           sg13_lv_pmos  w=0.3u l=30u
 
 * ---------------------------------------------------------------- divider
 * Every divider device has its gate on idac and its bulk on vdda, so the currents

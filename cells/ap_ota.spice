@@ -14,10 +14,10 @@ xpb2       db     in     sb     vdda   sg13_lv_pmos  w=5u     l=4u      $ twin o
 * voltage and D holds over process and temperature. The signal raises the
 * conductance of the parallel devices and lowers that of the series string,
 * and the mix keeps Gm flat.
-xpdegp     sa     ip     sb     vdda   sg13_lv_pmos  w=0.45u  l=4u      $ triode, width sets Gm at gain code 8
-xpdegn     sa     in     sb     vdda   sg13_lv_pmos  w=0.45u  l=4u      $ twin of xpdegp
-xpdegs1    sa     ip     degs   vdda   sg13_lv_pmos  w=1.8u   l=4u      $ series string, four times xpdegp for flat Gm
-xpdegs2    degs   in     sb     vdda   sg13_lv_pmos  w=1.8u   l=4u      $ twin of xpdegs1
+xpdegp     sa     ip     sb     vdda   sg13_lv_pmos  w=0.42u  l=4u      $ triode, width sets Gm at gain code 8
+xpdegn     sa     in     sb     vdda   sg13_lv_pmos  w=0.42u  l=4u      $ twin of xpdegp
+xpdegs1    sa     ip     degs   vdda   sg13_lv_pmos  w=1.68u  l=4u      $ series string, four times xpdegp for flat Gm
+xpdegs2    degs   in     sb     vdda   sg13_lv_pmos  w=1.68u  l=4u      $ twin of xpdegs1
 
 * ---------------------------------------------------------------- mirror diodes
 xnda1      da     da     vssa   vssa   sg13_lv_nmos  w=0.5u   l=20u     $ 0.15 nA a unit, 16 units a side, long for matching
@@ -86,7 +86,7 @@ xpcmn      srcn   cm     vdda   vdda   sg13_lv_pmos  w=0.5u   l=10u            $
 
 * ---------------------------------------------------------------- output sources
 xpsrcp     srcp   vcmfbp vdda   vdda   sg13_lv_pmos  w=4u     l=4u     ng=8    $ 0.5 nA at balance, 8 units of the cmfb diode on vcmfbp
-xpcasp     outp   vcp    srcp   vdda   sg13_lv_pmos  w=8u     l=2u             $ wide for a low source-gate voltage, so the sources keep their drain voltage
+xpcasp     outp   vcp    srcp   vdda   sg13_lv_pmos  w=1u     l=2u             $ narrow, its drain edge leaks onto the output at 70 C
 xpsrcn     srcn   vcmfbp vdda   vdda   sg13_lv_pmos  w=4u     l=4u     ng=8    $ twin of xpsrcp
-xpcasn     outn   vcp    srcn   vdda   sg13_lv_pmos  w=8u     l=2u             $ twin of xpcasp
+xpcasn     outn   vcp    srcn   vdda   sg13_lv_pmos  w=1u     l=2u             $ twin of xpcasp
 .ends ap_ota

@@ -151,3 +151,8 @@ The plan was read by reviewers with no part in it, who worked concrete cases thr
      - minor
      - Not fixed yet.
      - The trim bench is to print both figures, with the corner runs of the extracted core.
+   * - R27
+     - At 1.08 V and 70 C, output-branch leakage and a 1.75 gain range left the top code 16% short.
+     - serious
+     - Narrow PMOS output cascodes, and gain3 scales every unit (range 2.0).
+     - Gain bench at 1.08 V, 70 C (conversion_gain_hot_low_supply).

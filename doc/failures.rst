@@ -439,3 +439,49 @@ The same whole run stopped the startup bench at ff_hot with "timestep too small"
 ========================================
 
 The whole CI run on a clean clone of commit 88d513e ended in SIGNOFF FAIL for signoff/core.toml only because its planted fault (one offset-ladder segment drawn with its switch drains exchanged) was not judged: on the faulted core the trim range bench's sweep at code 255 at ss_cold lost its first operating point through gmin stepping, source stepping and the transient fallback, with "timestep too small" on node iref, so trim_range had no figure rather than a missed one. The bench now allows 1,000 Newton iterations for an operating point and for a sweep point (itl1, itl2). The same faulted deck then gave a trim range of 18.5 mV at ss_cold, below the 20 mV row, in 67 CPU-seconds (ngspice on the fault run's deck with the two options added), and the unfaulted bench gave 23.63, 24.42 and 22.83 mV at tt, ss_cold and ff_hot against 23.63, 24.40 and 22.83 mV before (``signoff sim signoff/channel.toml trimrange --corner tt,ss_cold,ff_hot -j 3``, extracted core).
+
+47. Conversion gain short at 70 C with a 1.08 V supply
+======================================================
+
+With the channel as landed, the gain bench at 1.08 V and 70 C reached only 0.4361, 0.4060 and 0.4488 V at the top gain code, 15, with typical, slow and fast devices (``signoff sim signoff/channel.toml gain --corner tt,ss_cold,ff_hot --at temp=70 --at vdd=1.08 --at vdd_d=1.08 -j 3``, extracted core). The sign-off corners had not shown it, because ss_cold pairs slow devices with cold and ff_hot pairs heat with fast devices and 1.32 V.
+
+Operating points of the channel in its integrating state located the loss (scratch decks, schematic, input at zero, both outputs forced about vcmo by a differential sweep). The outputs' differential conductance was 28 pS at tt, 1.08 V, 70 C and 64 pS at ff, 1.08 V, 70 C, which over 400 ms on 30 pF keeps 0.83 and 0.67 of a lossless integrator's output. With the outputs at 0.685 and 0.485 V and then exchanged (tt, 1.08 V, 70 C), the 8/2 um PMOS cascodes' drain junctions moved 2.4 pA, the NMOS cascodes' channels 1.9 pA (the sinks' own conductance seen through a cascode whose source moved 1.9% of the output step), and the gate-drain currents of the two cascodes about 0.7 pA each with opposite signs. At ff the PMOS cascodes' channels added 2.7 pA and each gate-drain current about 3 pA. On top of the loss, Gm falls as 1/T at a fixed reference current, and the ladder's 20 to 35 units spanned only 1.75.
+
+Three steps were taken:
+
+- A ladder of 17 + code units at 4 nA/14 a unit, with the degeneration at 0.44/1.76 um, gave 0.4905 V at code 15 with slow devices at 1.08 V, 70 C, and 0.5102 V at code 0 with fast devices at 1.32 V, 0 C (schematic). Still short.
+- PMOS output cascodes of 1/2 um in place of 8/2 um, with the vcp diode eight times weaker (0.25/60 um in place of 0.5/15 um) so that the sources keep their drain voltage, brought the differential conductance to 16 and 38 pS at tt and ff, 1.08 V, 70 C. On the extracted core with the degeneration at 0.43/1.72 um, slow devices at 1.08 V, 70 C then gave 0.4993 V at code 14, but fast devices at 1.32 V, 0 C gave 0.5451 V at code 0. The narrow cascodes had also removed a loss at fast and cold, where gate current does not fall with temperature. The gain per unit then spanned 1.99 over the crossings, and 16 evenly spaced codes with steps under 6% span at most 1.9.
+- The kept design makes gain3 scale every unit rather than add eight. While gain3 is low, five more devices, each as strong as a stack of two units, join the eleven stacks of the reference's upper half, so each unit carries 5.5/8 of its current. Eighteen fixed units and gain[2:0] give 18 to 25 units, so the codes step by at most 1/18 over a range of 2.0, with the degeneration at 0.42/1.68 um. The range devices were first drawn as stacks of two units, but while off their inner nodes floated, and the hold bench at tt, 70 C then ran for over 14 CPU-minutes without finishing. Single 0.3/60 um devices have no inner node.
+
+The gain bench then found a code within 3% at every crossing of process, supply and temperature (extracted core, ``signoff sim signoff/channel.toml gain`` at tt, ss_cold and ff_hot, with ``--at temp=70 --at vdd=1.08 --at vdd_d=1.08``, ``--at temp=0,70 --at vdd=1.32 --at vdd_d=1.32`` or ``--at temp=0 --at vdd=1.08 --at vdd_d=1.08``):
+
+.. list-table::
+   :header-rows: 1
+   :stub-columns: 1
+
+   * - Process
+     - 1.08 V, 0 C
+     - 1.08 V, 70 C
+     - 1.32 V, 0 C
+     - 1.32 V, 70 C
+   * - tt
+     - 0.4922 V at code 5
+     - 0.4903 V at code 12
+     - 0.4938 V at code 4
+     - 0.4988 V at code 11
+   * - ss (wcs passives)
+     - 0.4955 V at code 9
+     - 0.4988 V at code 15
+     - 0.5136 V at code 9 (see below)
+     - 0.5033 V at code 14
+   * - ff (bcs passives)
+     - 0.5069 V at code 1
+     - 0.5041 V at code 11
+     - 0.5106 V at code 0
+     - 0.5045 V at code 9
+
+At ss, 1.32 V, 0 C the runs that start at codes 7 and 8 read 0.4943 and 0.5083 V, while the stepped run into code 7 read 0.4709 V, and idac sat 2.7 mV lower through the whole of the first two runs. The same deck with reltol at 1e-5 read 0.4716 V at code 7 started there, and the schematic read 0.4706 V both ways, so the high readings are an artifact of the simulation at reltol 1e-4 and the table gives code 9, which reads 0.5136 V either way. At the sign-off corners the stepped and started runs agree within 0.05%.
+
+At tt, 1.2 V, 27 C the best code is 8 (0.5001 V). With the range devices still drawn as stacks of two, the other rows held at tt, ss_cold and ff_hot (``signoff sim signoff/channel.toml trimrange gm cmloop startup hold supply sample noise --corner tt,ss_cold,ff_hot --samples 0 -j 6``, extracted core): gm_flatness 2.40, 2.94 and 3.57%, trim range 24.90, 25.99 and 23.75 mV, common-mode phase margin 85.7, 88.0 and 85.5 deg, full-swing common-mode error 6.89 mV at ss_cold, start-up 7.84, 7.58 and 8.03 ms, supply current 31.4 nA at tt, and sample step 1.20, 1.08 and 1.57%, the ss_cold run now finishing. With the single range devices the hold bench at 70 C gave a droop of 0.29, 0.19 and 0.74 mV at tt, ss_cold and ff_hot, and at ff_hot the node current fell from 18.3 to 11.3 pA and its slope from 73.2 to 45.1 pS, both still above their rows. ``signoff run signoff/core.toml`` ended in SIGNOFF PASS with the new layout.
+
+The dac bench at ff_hot shows the cost of the parked units: the half current falls 3.6% from code 7 to code 8 and rises by up to 6.7% elsewhere, because at ff, 70 C the off units and off range devices still pass tens of picoamps with their gates at vdda (schematic). The gain runs above still found a code within 3% at each crossing.

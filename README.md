@@ -84,9 +84,16 @@ The table below gives the effect of each request in each state. A dropped reques
 
 done is cleared when a start or trim is taken. A start and a trim that rise together run the trim. The comparator line cmp has no synchroniser, because it is read only at the end of a strobe tick, when the comparator has settled and holds its decision.
 
+The MCU drives gain[3:0] straight into the gain ladder, which sets the pair current in units of the 4 nA reference. The table below gives the current at each code. The steps are at most 1/18 of the current at typical, and the codes span a factor of 2.0.
+
+| gain[3:0] | Pair current (units) |
+|---|---|
+| 0 to 7 | (18 + gain[2:0]) x 5.5/8 |
+| 8 to 15 | 18 + gain[2:0] |
+
 ## 5. Layout
 
-ap_core (the OTA, the common-mode loop and both ladders, 350 devices) is drawn by layout/ap_core.py, a short KLayout script that reads the core's SPICE files and places the kit's PCells in rows: the input pair as an A-B-B-A array with a dummy at each end, the mirror units as two interleaved rows with their copies in the middle and dummies at the ends, the ladder units in rows with dummies, and the rest by kind. Each row has a wiring channel of Metal3 tracks below and above it, joined across rows by Metal4 trunks. The core measures 448 um by 357 um.
+ap_core (the OTA, the common-mode loop and both ladders, 329 devices) is drawn by layout/ap_core.py, a short KLayout script that reads the core's SPICE files and places the kit's PCells in rows: the input pair as an A-B-B-A array with a dummy at each end, the mirror units as two interleaved rows with their copies in the middle and dummies at the ends, the ladder units in rows with dummies, and the rest by kind. Each row has a wiring channel of Metal3 tracks below and above it, joined across rows by Metal4 trunks. The core measures 448 um by 344 um.
 
 ![ap_core layout](doc/ap_core_layout.png)
 
