@@ -10,7 +10,7 @@ Corner crossings
 1. Crossings
 ============
 
-The sign-off corners (tt, ss_cold and ff_hot) tie slow process to cold and low supply, and fast process to hot and high supply. The shortest bench of each block is also run once, outside CI, at the crossings that the specification's ranges allow, which the table below lists. Every crossing has an input common mode of 0.2 V and a 4 nA reference.
+The sign-off corners (tt, ss_cold and ff_hot) tie slow process to cold and low supply, and fast process to hot and high supply. The shortest bench of each block is also run once, outside CI, at the crossings that the specification's ranges allow, which the table below lists. Every crossing has an input common mode of 0.2 V and a 4 nA reference. The conversion gain of the present channel at every crossing of process, supply and temperature is given in the design failures, note 47.
 
 .. list-table::
    :header-rows: 1

@@ -482,6 +482,6 @@ The gain bench then found a code within 3% at every crossing of process, supply 
 
 At ss, 1.32 V, 0 C the runs that start at codes 7 and 8 read 0.4943 and 0.5083 V, while the stepped run into code 7 read 0.4709 V, and idac sat 2.7 mV lower through the whole of the first two runs. The same deck with reltol at 1e-5 read 0.4716 V at code 7 started there, and the schematic read 0.4706 V both ways, so the high readings are an artifact of the simulation at reltol 1e-4 and the table gives code 9, which reads 0.5136 V either way. At the sign-off corners the stepped and started runs agree within 0.05%.
 
-At tt, 1.2 V, 27 C the best code is 8 (0.5001 V). With the range devices still drawn as stacks of two, the other rows held at tt, ss_cold and ff_hot (``signoff sim signoff/channel.toml trimrange gm cmloop startup hold supply sample noise --corner tt,ss_cold,ff_hot --samples 0 -j 6``, extracted core): gm_flatness 2.40, 2.94 and 3.57%, trim range 24.90, 25.99 and 23.75 mV, common-mode phase margin 85.7, 88.0 and 85.5 deg, full-swing common-mode error 6.89 mV at ss_cold, start-up 7.84, 7.58 and 8.03 ms, supply current 31.4 nA at tt, and sample step 1.20, 1.08 and 1.57%, the ss_cold run now finishing. With the single range devices the hold bench at 70 C gave a droop of 0.29, 0.19 and 0.74 mV at tt, ss_cold and ff_hot, and at ff_hot the node current fell from 18.3 to 11.3 pA and its slope from 73.2 to 45.1 pS, both still above their rows. ``signoff run signoff/core.toml`` ended in SIGNOFF PASS with the new layout.
+At tt, 1.2 V, 27 C the best code is 8 (0.5001 V). With the range devices still drawn as stacks of two, the other rows held at tt, ss_cold and ff_hot (``signoff sim signoff/channel.toml trimrange gm cmloop startup hold supply sample noise --corner tt,ss_cold,ff_hot --samples 0 -j 6``, extracted core): gm_flatness 2.40, 2.94 and 3.57%, trim range 24.90, 25.99 and 23.75 mV, common-mode phase margin 85.7, 88.0 and 85.5 deg, full-swing common-mode error 6.89 mV at ss_cold, start-up 7.84, 7.58 and 8.03 ms, supply current 31.4 nA at tt, and sample step 1.20, 1.08 and 1.57%, the ss_cold run now finishing. With the single range devices the hold bench at 70 C gave a droop of 0.29, 0.19 and 0.74 mV at tt, ss_cold and ff_hot, and at ff_hot the node current fell from 18.3 to 11.3 pA and its slope from 73.2 to 45.1 pS, both still above their rows. In the whole CI run on a clean clone of commit 218d1fc, signoff/core.toml ended in SIGNOFF PASS with the new layout, and the channel's figures are those of the results table in AnalogProjector, section 2.
 
 The dac bench at ff_hot shows the cost of the parked units: the half current falls 3.6% from code 7 to code 8 and rises by up to 6.7% elsewhere, because at ff, 70 C the off units and off range devices still pass tens of picoamps with their gates at vdda (schematic). The gain runs above still found a code within 3% at each crossing.

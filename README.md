@@ -26,22 +26,22 @@ AnalogProjector is a hard macro for a microcontroller that monitors rotating mac
 
 ## 2. Results
 
-The tables below give each row at each corner. Every figure comes from one whole run, `bash .ci/run` on a clean clone of commit 88d513e with an empty HOME (`signoff run` on signoff/channel.toml and signoff/core.toml, the runs that `make test` makes), unless the row says otherwise. Benches that hold ap_core simulate its extracted netlist (view "extracted"), and the other blocks are simulated from their SPICE netlists. A row that is not met, or not measured, stands in signoff/pending with its reason. That run ended in SIGNOFF OPEN for signoff/channel.toml, and no bench of it reached its operating point through ngspice's transient fallback. signoff/core.toml ended in SIGNOFF FAIL there, because its planted layout fault lost its operating point at ss_cold rather than missing the trim range (design failures, note 46). With the trim range bench mended, `signoff run signoff/core.toml` on a clean clone of commit 8bd2324 ended in SIGNOFF PASS with the fault caught. The whole `.ci/run` was not repeated on that commit, and its channel figures above are unchanged by the mend except trim_range at ss_cold, 24.42 mV (`signoff sim signoff/channel.toml trimrange`).
+The tables below give each row at each corner. Every figure comes from one whole run, `bash .ci/run` on a clean clone of commit 218d1fc with an empty HOME (`signoff run` on signoff/channel.toml and signoff/core.toml, the runs that `make test` makes), unless the row says otherwise. Benches that hold ap_core simulate its extracted netlist (view "extracted"), and the other blocks are simulated from their SPICE netlists. A row that is not met, or not measured, stands in signoff/pending with its reason. That run ended in SIGNOFF OPEN for signoff/channel.toml and in SIGNOFF PASS for signoff/core.toml, with every planted fault caught. Its report notes that one trim run reached its operating point only through ngspice's transient fallback.
 
 | Row | Limit | tt | ss_cold | ff_hot | View | Status |
 |---|---|---|---|---|---|---|
-| residual_offset (6 samples a corner) | at most 10 mV | 2.74, 0.78, 1.01, 0.87, 2.16 mV (samples 1, 2, 4, 5, 6); sample 3 ends at code 0 with trim_error | 0.97, 0.15, 1.69 mV (samples 1, 2, 6); sample 3 ends at code 0 with trim_error (48.0 mV); samples 4 and 5 stop at a comparator decision | 4.31, 5.02, 5.01, 1.14 mV (samples 1, 2, 4, 6); samples 3 and 5 end at code 0 with trim_error (533.6 and 243.6 mV) | extracted | pending |
-| untrimmed_offset (stretch) | reported | 22.7 to 593 mV at the output | 12.7 to 630 mV | 99.4 to 882 mV | extracted | 1 to 3 samples a corner lie beyond the trim range |
-| trim_range | at least 20 mV | 23.63 mV | 24.40 mV | 22.83 mV | extracted | met, also in `signoff run signoff/core.toml` |
-| conversion_gain | 0.485 to 0.515 V | 0.4956 V at code 10 | 0.4918 V at code 11 | 0.4916 V at the top code 15 | extracted | met |
-| gm_flatness | at most 10% | 2.90% | 2.41% | 2.44% | extracted | met |
-| cm_phase_margin | at least 55 deg | 85.7 deg | 88.0 deg | 85.6 deg | schematic blocks (the loop is broken inside the core) | met |
-| cm_startup | at most 10 ms | 7.84 ms | 7.58 ms | 8.04 ms | extracted | met |
-| hold_droop (70 C) | at most 10 mV | 0.50 mV | 0.34 mV | 1.21 mV | extracted | met |
-| supply_current | at most 60 nA | 30.7 nA | judged at tt | judged at tt | extracted | met |
-| input_noise (stretch) | at most 20 uV/rtHz | 106 uV/rtHz | 59.2 uV/rtHz | 174 uV/rtHz | extracted, estimate from .noise | missed (stretch) |
+| residual_offset (6 samples a corner) | at most 10 mV | 2.62, 1.69, 2.97, 1.60 mV (samples 1, 3, 4, 6); sample 2 ends at code 0 with 107.5 mV; sample 5 stops with "timestep too small" | 0.71, 2.41, 2.07, 1.92 mV (samples 1, 4, 5, 6); sample 2 ends at code 0 with 162.1 mV; sample 3 stops with "timestep too small" | 1.96, 6.66, 1.56 mV (samples 1, 3, 6); sample 2 ends at code 0 with 49.5 mV; samples 4 and 5 end at code 255 with no comparator flip | extracted | pending |
+| untrimmed_offset (stretch) | reported | 33.2 to 689 mV at the output | 40.8 to 729 mV | 171 to 630 mV | extracted | 2 to 3 samples a corner lie beyond the trim range |
+| trim_range | at least 20 mV | 24.90 mV | 25.98 mV | 23.75 mV | extracted | met, also in `signoff run signoff/core.toml` |
+| conversion_gain | 0.485 to 0.515 V | 0.5001 V at code 8 | 0.4955 V at code 9 | 0.5045 V at code 9 | extracted | met |
+| gm_flatness | at most 10% | 3.14% | 2.95% | 3.43% | extracted | met |
+| cm_phase_margin | at least 55 deg | 85.7 deg | 88.0 deg | 85.5 deg | schematic blocks (the loop is broken inside the core) | met |
+| cm_startup | at most 10 ms | 7.84 ms | 7.58 ms | 8.02 ms | extracted | met |
+| hold_droop (70 C) | at most 10 mV | 0.29 mV | 0.19 mV | 0.74 mV | extracted | met |
+| supply_current | at most 60 nA | 31.4 nA | judged at tt | judged at tt | extracted | met |
+| input_noise (stretch) | at most 20 uV/rtHz | 100 uV/rtHz | 57.8 uV/rtHz | 167 uV/rtHz | extracted, estimate from .noise | missed (stretch) |
 | function_typical | at most 5% | 1.30% on the schematic (`signoff sim signoff/channel.toml function --corner tt`, design failures, note 19); the extracted run timed out | judged at tt | judged at tt | schematic | pending |
-| function | at most 5% | as function_typical | 0.73% | timed out | extracted | pending at tt and ff_hot |
+| function | at most 5% | as function_typical | 0.69% | timed out | extracted | pending at tt and ff_hot |
 | model_agreement | at most 5% | not built | not built | not built | model | pending |
 | logic_bench, logic_reset | 0 | 0 failures in 24 checks, 0 unknown outputs | no corners | no corners | logic, Icarus | met |
 | flow_setup_slack, flow_hold_slack, flow_violations | slack at least 0 ns, no violation | 796.92 ns setup, 0.1263 ns hold, 0 violations (section 6) | timed in the flow | timed in the flow | routed logic, parasitics extracted by the flow | met |
@@ -50,19 +50,20 @@ The rows below are the project's own, kept from the design review.
 
 | Row | Limit | tt | ss_cold | ff_hot | View | Status |
 |---|---|---|---|---|---|---|
-| offset_3sigma (20 samples) | at most 17 mV at tt | 134.3 mV, sigma 41.5 mV (-51.4 to +155.7 mV) | not judged | not judged | extracted | missed, pending (offset budget) |
+| offset_3sigma (20 samples) | at most 17 mV at tt | 172.8 mV (-125.1 to +148.8 mV) | not judged | not judged | extracted | missed, pending (offset budget) |
 | comparator_offset (20 samples) | at most 1 mV at tt | 0.873 mV (-0.84 to +0.37 mV) | not judged | not judged | schematic | met |
-| cm_error_full_swing | at most 10 mV at ss_cold | 10.05 mV (not judged) | 7.31 mV | 46.3 mV (not judged) | schematic blocks | met |
-| cm_phase_margin_full_swing | at least 55 deg at ss_cold | 90.6 deg (not judged) | 90.6 deg | 93.5 deg (not judged) | schematic blocks | met |
-| bias_settling | at most 10 ms | 6.47 ms | 3.36 ms | 7.94 ms | extracted core, schematic bias | met |
-| vcmo_recovery | at most 1 ms | 0.68 ms | 0.38 ms | 0.70 ms | extracted core, schematic bias | met |
+| cm_error_full_swing | at most 10 mV at ss_cold | 10.34 mV (not judged) | 6.89 mV | 49.5 mV (not judged) | schematic blocks | met |
+| cm_phase_margin_full_swing | at least 55 deg at ss_cold | 90.5 deg (not judged) | 90.6 deg | 92.6 deg (not judged) | schematic blocks | met |
+| bias_settling | at most 10 ms | 6.47 ms | 3.29 ms | 7.93 ms | extracted core, schematic bias | met |
+| vcmo_recovery | at most 1 ms | 0.68 ms | 0.41 ms | 0.72 ms | extracted core, schematic bias | met |
 | vcmo_level | 0.53 to 0.57 V | 0.552 V | 0.543 V | 0.550 V | schematic bias | met |
-| conversion_gain_stepped | 0.485 to 0.515 V | 0.4954 V | 0.4917 V | 0.4917 V | extracted | met |
-| gain_step_error | -1 to +1% | -0.033% | -0.009% | +0.008% | extracted | met |
-| sample_step (70 C) | at most 2% | 1.33% | stops at the comparator decision | 1.84% | extracted | pending at ss_cold |
-| node_current | at most 1 pA at ff_hot | 7.53 pA (70 C, not judged) | 5.14 pA (70 C, not judged) | 18.3 pA | extracted | missed, pending |
-| node_slope | at most 1 pS at ff_hot | 30.1 pS (not judged) | 20.6 pS (not judged) | 73.2 pS | extracted | missed, pending |
-| offset_ladder_step | 0.25 to 1.75 LSB | 1.00 LSB | 0.98 LSB | -4.45 LSB | schematic (dac bench) | missed at ff_hot, pending |
+| conversion_gain_stepped | 0.485 to 0.515 V | 0.4999 V | 0.4954 V | 0.5044 V | extracted | met |
+| gain_step_error | -1 to +1% | -0.047% | -0.027% | -0.009% | extracted | met |
+| conversion_gain_hot_low_supply (1.08 V, 70 C) | 0.485 to 0.515 V | 0.4903 V at code 12 | 0.4988 V at code 15 | 0.5041 V at code 11 | extracted | met |
+| sample_step (70 C) | at most 2% | 1.20% | 1.08% | 1.57% | extracted | met |
+| node_current | at most 1 pA at ff_hot | 4.35 pA (70 C, not judged) | 2.87 pA (70 C, not judged) | 11.3 pA | extracted | missed, pending |
+| node_slope | at most 1 pS at ff_hot | 17.4 pS (not judged) | 11.5 pS (not judged) | 45.1 pS | extracted | missed, pending |
+| offset_ladder_step | 0.25 to 1.75 LSB | 1.01 LSB | 0.98 LSB | -4.09 LSB | schematic (dac bench) | missed at ff_hot, pending |
 
 "Not judged" marks a figure that the bench prints at a corner where its row is not set. The corner crossings, run once outside CI, are in doc/crossings.rst.
 
