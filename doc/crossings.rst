@@ -73,14 +73,14 @@ The sign-off corners (tt, ss_cold and ff_hot) tie slow process to cold and low s
 2. Run
 ======
 
-The figures below come from one run of ``make crossings`` (``signoff run crossings/crossings.toml``, on two cores), which took 23.3 CPU-minutes. The run was made on commit c8f77d6 with uncommitted changes. The sources that it read are those of commit 0433630, apart from the gm bench, which that commit changed after the run, and the crossings configuration, which adds the full-swing phase margin row. The configuration has no layout key, so every figure comes from the schematic. The gm, cmloop and trimrange benches hold ap_bias, ap_ota, ap_cmfb and ap_dac. The startup bench adds ap_reset, the dac bench holds ap_bias and ap_dac, the supply bench holds the whole channel with its kit logic cells, and the comparator bench holds ap_comparator.
+The figures below come from one run of ``make crossings`` (``signoff run crossings/crossings.toml``, on two cores), which took 23.3 CPU-minutes. The run was made on commit c8f77d6 with uncommitted changes. The sources that it read are those of commit 0433630, apart from the gm bench, which that commit changed after the run, and the crossings configuration, which adds the full-swing phase margin row. That run was made on the channel before vcmo was taken from the reference through a follower, which about doubled the supply current, so its supply current figures are withdrawn and the present channel's figure is read from the results table of AnalogProjector, section 2. The configuration has no layout key, so every figure comes from the schematic. The gm, cmloop and trimrange benches hold ap_bias, ap_ota, ap_cmfb and ap_dac. The startup bench adds ap_reset, the dac bench holds ap_bias and ap_dac, the supply bench holds the whole channel with its kit logic cells, and the comparator bench holds ap_comparator.
 
 signoff ended with SIGNOFF FAIL, because the spec check failed. The lock item passed with the note "this configuration includes no locked \*.limits.toml, so its limits are its own", and the Liberty checks were not applicable.
 
 3. Results
 ==========
 
-The table gives each row's figure at each crossing, with its limit. A figure outside its limit is marked "missed", and a run that stopped is marked with where it stopped. The supply current row is judged at tt and the two supply crossings only. The full-swing common-mode error is a row of the sign-off configuration at ss_cold alone, and it is judged here at every crossing.
+The table gives each row's figure at each crossing, with its limit. A figure outside its limit is marked "missed", and a run that stopped is marked with where it stopped. The full-swing common-mode error is a row of the sign-off configuration at ss_cold alone, and it is judged here at every crossing.
 
 .. list-table::
    :header-rows: 1
@@ -166,16 +166,6 @@ The table gives each row's figure at each crossing, with its limit. A figure out
      - -4.45 missed
      - 0.66
      - 1.05, run void (stopped at gain code 4)
-   * - supply_current (nA)
-     - at most 60
-     - 14.8
-     - not judged
-     - not judged
-     - not judged
-     - not judged
-     - not judged
-     - 11.5
-     - 14.0
    * - comparator_trip (mV)
      - -1 to 1
      - -0.130
@@ -187,7 +177,7 @@ The table gives each row's figure at each crossing, with its limit. A figure out
      - 0.070
      - 0.070
 
-Because one of their runs stopped, signoff printed no worst value for gm_flatness and offset_ladder_step. Their other figures above are those that each run printed. The supply bench reached its operating point at tt and analog_high only through ngspice's transient fallback.
+Because one of their runs stopped, signoff printed no worst value for gm_flatness and offset_ladder_step. Their other figures above are those that each run printed.
 
 The figures below explain the misses. They have no limit of their own.
 
@@ -247,7 +237,7 @@ The figures below explain the misses. They have no limit of their own.
 None of the cases below is mended yet. The gain ladder case is note 25 of the design failures.
 
 - With vdda at 1.32 V and vddd at 1.08 V (analog_high), the gain ladder's pass devices, PMOS on vdda whose gates are driven from vddd, conduct with 0.24 V of source-gate voltage while off. Each of the three open gain bits returns 0.30 nA into idac (an operating point of the gm deck at analog_high), so the half current falls from 2.80 to 1.10 nA and Gm from 1.86 to 0.74 nS. No gain code can restore the conversion gain there.
-- At ff_cold the trim range is 16.8 mV against 20 mV, with a step of 132 uV against 186 uV at tt.
+- With fast transistors at 0 C the trim range is short of 20 mV at both supply ends. At ff_cold (1.32 V) it is 16.8 mV, with a step of 132 uV against 186 uV at tt. On the extracted core of commit 218d1fc the trimrange bench gives 17.35 mV at 1.32 V and 18.01 mV at 1.08 V, both at 0 C (``signoff sim signoff/channel.toml trimrange --corner ff_hot --at temp=0`` with vdd and vdd_d set to the supply).
 - At ff_cold the common mode settles in 10.2 ms from vdda against 10 ms. It falls at about 2 nA (68 mV per ms on 30 pF), because the steered sink saturates. Raising the common-mode loop's bias by 1.5 and 2 times in ap_bias settled it in 7.8 and 6.2 ms, but raised the full-swing common-mode error at ss 1.08 V 0 C from 7.6 to 16.0 and 28.0 mV, so neither change was kept (design failures, note 24).
 - At full swing the common-mode error reaches 51.0 mV at ff 1.08 V 70 C, 29.7 mV at ff_wcs and 12.0 mV at ss 70 C. The sign-off configuration judges this figure at ss_cold alone.
 - At 70 C the 127 to 128 step of the offset ladder is wrong at every process corner (-2.24 LSB at ss, -3.27 and -4.45 LSB at ff), from the leg leakage of design failures, note 7.

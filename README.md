@@ -80,12 +80,12 @@ The table below gives the effect of each request in each state. A dropped reques
 | Request | Idle or hold | Window | Trim | Response |
 |---|---|---|---|---|
 | start | one window | dropped | dropped | busy rises 2 to 3 ticks after the request; zero for 2 ticks, then 400 ticks of integration; then hold with done set |
-| trim | offset search | dropped | dropped | busy rises 2 to 3 ticks after the request; at most 14 windows (about 5.7 s); then idle with done set, and trim_error if the scan failed |
+| trim | offset search | dropped | dropped | busy rises 2 to 3 ticks after the request; at most 14 windows (about 5.7 s); then idle with done set, and trim_error if the scan failed. The trim holds at the temperature and supply at which it ran, so the MCU runs it again after either has changed |
 | sample | one decision | one decision | dropped | strobe high for one tick, from 2 to 3 ticks after the request; sign holds the decision from the end of that tick |
 
 done is cleared when a start or trim is taken. A start and a trim that rise together run the trim. The comparator line cmp has no synchroniser, because it is read only at the end of a strobe tick, when the comparator has settled and holds its decision.
 
-The MCU drives gain[3:0] straight into the gain ladder, which sets the pair current in units of the 4 nA reference. The table below gives the current at each code. The steps are at most 1/18 of the current at typical, and the codes span a factor of 2.0.
+The MCU drives gain[3:0] straight into the gain ladder, which sets the pair current in units of the 4 nA reference. The table below gives the current at each code. The steps are at most 1/18 of the current at typical, and the codes span a factor of 2.0. The best gain code depends on temperature and supply as well as on process (code 8 at typical, 1.2 V, 27 C and code 12 at typical, 1.08 V, 70 C in the results of section 2), so a code set at one condition gives another gain at the next.
 
 | gain[3:0] | Pair current (units) |
 |---|---|
