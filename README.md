@@ -26,11 +26,11 @@ AnalogProjector is a hard macro for a microcontroller that monitors rotating mac
 
 ## 2. Results
 
-The tables below give each row at each corner. Every figure comes from one whole run, `bash .ci/run` on a clean clone of commit 218d1fc with an empty HOME (`signoff run` on signoff/channel.toml and signoff/core.toml, the runs that `make test` makes), unless the row says otherwise. Benches that hold ap_core simulate its extracted netlist (view "extracted"), and the other blocks are simulated from their SPICE netlists. A row that is not met, or not measured, stands in signoff/pending with its reason. That run ended in SIGNOFF OPEN for signoff/channel.toml and in SIGNOFF PASS for signoff/core.toml, with every planted fault caught. Its report notes that one trim run reached its operating point only through ngspice's transient fallback.
+The tables below give each row at each corner. Every figure comes from one whole run, `bash .ci/run` on a clean clone of commit 218d1fc with an empty HOME (`signoff run` on signoff/channel.toml and signoff/core.toml, the runs that `make test` makes), unless the row says otherwise. Benches that hold ap_core simulate its extracted netlist (view "extracted"), and the other blocks are simulated from their SPICE netlists. A row that is not met, or not measured, stands in signoff/pending with its reason. That run ended in SIGNOFF OPEN for signoff/channel.toml and in SIGNOFF PASS for signoff/core.toml, with every planted fault caught. Its report notes one run that reached its operating point only through ngspice's transient fallback, the trim bench at ss_cold, sample 2 (residual_offset row below).
 
 | Row | Limit | tt | ss_cold | ff_hot | View | Status |
 |---|---|---|---|---|---|---|
-| residual_offset (6 samples a corner) | at most 10 mV | 2.62, 1.69, 2.97, 1.60 mV (samples 1, 3, 4, 6); sample 2 ends at code 0 with 107.5 mV; sample 5 stops with "timestep too small" | 0.71, 2.41, 2.07, 1.92 mV (samples 1, 4, 5, 6); sample 2 ends at code 0 with 162.1 mV; sample 3 stops with "timestep too small" | 1.96, 6.66, 1.56 mV (samples 1, 3, 6); sample 2 ends at code 0 with 49.5 mV; samples 4 and 5 end at code 255 with no comparator flip | extracted | pending |
+| residual_offset (6 samples a corner) | at most 10 mV | 2.62, 1.69, 2.97, 1.60 mV (samples 1, 3, 4, 6); sample 2 ends at code 0 with 107.5 mV; sample 5 stops with "timestep too small" | 0.71, 2.41, 2.07, 1.92 mV (samples 1, 4, 5, 6); sample 2 ends at code 0 with 162.1 mV, its operating point reached through the transient fallback; sample 3 stops with "timestep too small" | 1.96, 6.66, 1.56 mV (samples 1, 3, 6); sample 2 ends at code 0 with 49.5 mV; samples 4 and 5 end at code 255 with no comparator flip | extracted | pending |
 | untrimmed_offset (stretch) | reported | 33.2 to 689 mV at the output | 40.8 to 729 mV | 171 to 630 mV | extracted | 2 to 3 samples a corner lie beyond the trim range |
 | trim_range | at least 20 mV | 24.90 mV | 25.98 mV | 23.75 mV | extracted | met, also in `signoff run signoff/core.toml` |
 | conversion_gain | 0.485 to 0.515 V | 0.5001 V at code 8 | 0.4955 V at code 9 | 0.5045 V at code 9 | extracted | met |
